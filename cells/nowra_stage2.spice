@@ -24,8 +24,14 @@ XM13 outp kb vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ; 10 uA, a third of th
 XM14 outn kb vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ; matches M13
 
 * Miller compensation
-XC1 outp zp sky130_fd_pr__cap_mim_m3_1 W=47 L=47 ; 4.4 pF sets GBW with the input pair gm
-XC2 outn zn sky130_fd_pr__cap_mim_m3_1 W=47 L=47 ; matches C1
+XC1a outp zp sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 ; 4.4 pF with C1b-d sets GBW with the input pair gm, four units as the MIM generator stops at 30 um
+XC1b outp zp sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 ; unit of C1
+XC1c outp zp sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 ; unit of C1
+XC1d outp zp sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 ; unit of C1
+XC2a outn zn sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 ; matches C1
+XC2b outn zn sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 ; unit of C2
+XC2c outn zn sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 ; unit of C2
+XC2d outn zn sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 ; unit of C2
 XR1 zp x1p vss sky130_fd_pr__res_high_po W=2.85 L=4 ; about 500 ohm, zero near the output pole
 XR2 zn x1n vss sky130_fd_pr__res_high_po W=2.85 L=4 ; matches R1
 
