@@ -14,10 +14,4 @@ XM6 cm1 vref1 tb tb sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=2 ; matches M3
 * loads
 XM7 cm1 cm1 vss vss sky130_fd_pr__nfet_01v8 W=14.65 L=8 nf=2 ; 20 uA, mirrors 1:2 to each cm1 sink
 XM8 dx dx vss vss sky130_fd_pr__nfet_01v8 W=14.65 L=8 nf=2 ; balances M7
-
-* wire loads
-Cw1 ta vss 10f
-Cw2 tb vss 10f
-Cw3 dx vss 10f
-Cw4 cm1 vss 20f
 .ends nowra_cmfb1

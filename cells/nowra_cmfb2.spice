@@ -17,10 +17,4 @@ XM4 da sense tail vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 ; compares at 
 XM5 cm2 vcm tail vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2 ; matches M4
 XM6 da da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2 ; balances M7
 XM7 cm2 cm2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2 ; 15 uA, mirrors 1:1 to each injection PMOS
-
-* wire loads
-Cw1 sense vss 20f
-Cw2 tail vss 10f
-Cw3 da vss 10f
-Cw4 cm2 vss 20f
 .ends nowra_cmfb2

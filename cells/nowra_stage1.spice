@@ -23,13 +23,4 @@ XM10 pp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=400 L=1 nf=40 ; 80 uA at the v
 XM11 pn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=400 L=1 nf=40 ; matches M10
 XM12 x1p vbpc pp vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=8 ; 1 uA/um, as the vbpc diode
 XM13 x1n vbpc pn vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=8 ; matches M12
-
-* wire loads
-Cw1 tail vss 30f
-Cw2 fp vss 30f
-Cw3 fn vss 30f
-Cw4 pp vss 10f
-Cw5 pn vss 10f
-Cw6 x1p vss 20f
-Cw7 x1n vss 20f
 .ends nowra_stage1

@@ -34,13 +34,4 @@ XC2c outn zn sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 ; unit of C2
 XC2d outn zn sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5 ; unit of C2
 XR1 zp x1p vss sky130_fd_pr__res_high_po W=2.85 L=4 ; about 500 ohm, zero near the output pole
 XR2 zn x1n vss sky130_fd_pr__res_high_po W=2.85 L=4 ; matches R1
-
-* wire loads
-Cw0 kb vss 10f
-Cw1 dp vss 10f
-Cw2 dn vss 10f
-Cw3 zp vss 10f
-Cw4 zn vss 10f
-Cw5 outp vss 30f
-Cw6 outn vss 30f
 .ends nowra_stage2
