@@ -2,21 +2,17 @@
 
 CELLS := nowra_bias nowra_stage1 nowra_stage2 nowra_cmfb1 nowra_cmfb2 nowra_rin nowra_bank
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all schematics netlists check-schematics test unit signoff integrate plots clean
+.PHONY: all schematics netlists check-schematics test unit signoff integrate plots clean crossings
 
 all: netlists
 
-# schematics are typed out from the device lists in cells/
-schematics: $(SCHEMATICS)
+# every leaf is drawn by hand except the bank, which its script writes
+schematics: xschem/nowra_bank.sch
 
-cells/nowra_bank.spice: cells/gen_bank.tcl
-	tclsh cells/gen_bank.tcl > $@.tmp && mv $@.tmp $@
-
-xschem/%.sch: cells/%.spice xschem/gen_sch.tcl
-	tclsh xschem/gen_sch.tcl $< $@
+xschem/nowra_bank.sch: xschem/gen_bank.tcl
+	tclsh xschem/gen_bank.tcl > $@.tmp && mv $@.tmp $@
 
 netlists: $(NETLISTS)
 
@@ -25,15 +21,11 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
-# committed schematics must match their device lists
+# the committed bank schematic must match its script
 check-schematics:
 	@mkdir -p build/check
-	@tclsh cells/gen_bank.tcl > build/check/nowra_bank.spice
-	@cmp -s build/check/nowra_bank.spice cells/nowra_bank.spice || { echo "cells/nowra_bank.spice is stale: run make schematics" >&2; exit 1; }
-	@for cell in $(CELLS); do \
-	  tclsh xschem/gen_sch.tcl cells/$$cell.spice build/check/$$cell.sch || exit 1; \
-	  cmp -s build/check/$$cell.sch xschem/$$cell.sch || { echo "xschem/$$cell.sch is stale: run make schematics" >&2; exit 1; }; \
-	done
+	@tclsh xschem/gen_bank.tcl > build/check/nowra_bank.sch
+	@cmp -s build/check/nowra_bank.sch xschem/nowra_bank.sch || { echo "xschem/nowra_bank.sch is stale: run make schematics" >&2; exit 1; }
 
 unit:
 	tclsh tests/all.tcl
@@ -46,6 +38,40 @@ test: check-schematics netlists unit signoff
 # main job: the integrator's transient at typical
 integrate: netlists
 	signoff sim signoff/nowra.toml integrate --corner tt_1v80_27c
+
+# drawn op-amp core: layout, its LVS schematic and the bias subcircuit for its deck
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+OTA_LEAVES := nowra_stage1 nowra_stage2 nowra_cmfb1 nowra_cmfb2
+
+.PHONY: layout lvs-netlist layout-plot
+
+layout: build/layout/nowra_ota.gds lvs-netlist
+
+build/layout/nowra_ota.gds: layout/nowra_ota.tcl spice/nowra_ota.spice
+	@mkdir -p build/layout
+	@rm -f $@ build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/nowra_ota.tcl < /dev/null > magic.log 2>&1 \
+	  || { grep -v '^Diagnostic' magic.log | tail -20 >&2; exit 1; }
+	@test -s $@ || { echo "Magic wrote no GDS; see build/layout/magic.log" >&2; exit 1; }
+	@! grep 'must be at least' build/layout/magic.log >&2 || { echo "a via was left out; see build/layout/magic.log" >&2; exit 1; }
+
+lvs-netlist: build/lvs/nowra_ota.spice build/lvs/cells/nowra_bias.spice
+
+# xschem writes a top cell's .subckt as a comment unless top_is_subckt is set
+build/lvs/cells/%.spice: xschem/%.sch
+	@mkdir -p build/lvs/cells $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o build/lvs/cells $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $<" >&2; exit 1; }
+
+build/lvs/nowra_ota.spice: spice/nowra_ota.spice $(OTA_LEAVES:%=build/lvs/cells/%.spice)
+	cat $^ > $@
+
+layout-plot: build/layout/nowra_ota.gds
+	$(or $(PYTHON_EXE),python3) doc/plots/layout.py build/layout/nowra_ota.gds doc/plots/nowra_ota_layout.png
+
+# every bench at the crossing corners, outside CI, into doc/crossings.md
+crossings: netlists
+	python3 crossings/run.py
 
 clean:
 	rm -rf build

@@ -12,12 +12,12 @@ egate rg 0 xol.vbp 0 1
 etailst rst 0 xol.xota.xstage1.tail 0 1
 xrepst rst rg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=800 L=1 nf=80
 etaila rta 0 xol.xota.xcmfb1.ta 0 1
-xrepa rta rg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=10
+xrepa rta rg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=400 L=1 nf=40
 etailb rtb 0 xol.xota.xcmfb1.tb 0 1
-xrepb rtb rg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=10
+xrepb rtb rg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=400 L=1 nf=40
 egate2 rg2 0 xol.xota.xcmfb2.nb 0 1
 etail2 rt2 0 xol.xota.xcmfb2.tail 0 1
-xrep2 rt2 rg2 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=5
+xrep2 rt2 rg2 0 0 sky130_fd_pr__nfet_01v8 W=12 L=1 nf=3
 
 .control
 save vdd vgp vgn outp outn xol.xota.xstage1.tail xol.xota.xcmfb1.ta xol.xota.xcmfb1.tb xol.xota.xcmfb2.tail

@@ -1,3 +1,0 @@
-.subckt bad_case d g s b
-XM1 d g s sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ; body node left out
-.ends

@@ -1,3 +1,0 @@
-.subckt bad_case a b
-R1 a b 1k
-.ends

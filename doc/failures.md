@@ -33,3 +33,23 @@ With reset closed, the startup bench shows a differential oscillation near 14 MH
 ## 2.0 Vpp swing at 1.62 V (stretch row)
 
 The whole sign-off run at commit 5bfc847 gave a gain drop of 6.75 dB at +-1.0 V differential at ss_1v62_85c and 1.62 V, against the stretch row's 6 dB. Each output then swings from 0.31 V to 1.31 V, and the output NMOS (W = 30 um) and PMOS (W = 34 um) left triode near the ends with little margin. Both were doubled in width at the same currents (NMOS 60 um with the vref1 replica doubled to keep the ratio, PMOS 60 um with its diode doubled), and the PMOS ratio went from 4.25 to 3.75 to keep the injection near 17 uA. The run at commit 9df1a9f gave 4.10 dB there. The differential margin at ss_1v62_m20c fell from 83.3 to 73.2 degrees with the larger gate load on x1.
+
+## First-stage loop did not hold x1 at vref1
+
+The technique needs x1 at vref1, so that the output stage carries a mirror ratio of the bias current. On the schematic netlists at commit 5c8b1d7 it did not. At ss_1v62_m20c the vbp loads and tail ran at 0.26 V source-drain against 0.68 V in their reference diode and lost about 12% of their current, so the cm1 sinks had to fall to 20.7 uA, x1 settled 63 mV below vref1 and the output NMOS carried 51 uA instead of 150 uA. At ff_1v62_85c the cmfb1 pairs had 77 mV source-drain above the cm1 diode, x1 sat 71 mV high and the output NMOS carried 433 uA. At tt x1 was 25 mV low (129 uA). The detector with a diode load turns an imbalance at the folding nodes into an x1 error of imbalance / (K Gm), where K Gm = Isink/(2 n Ut) is fixed by the sink current under cm1 (40 uA, about 0.6 mS), so every uA of imbalance cost about 2 mV.
+
+The figures below are from a development operating-point deck (reset closed, code 6) run with `signoff sim` on the schematic netlists of each step, and the quiescent bench once it existed.
+
+1. The cm1 diode and the cm1 sinks went to nfet_01v8_lvt, because an nfet_01v8 sink at L = 8 um sits near its zero-temperature-coefficient point (0.85 V at 85 C) while the detector's sources fall with temperature. Half of each sink (80 uA) went under cm1, doubling K Gm, with 40 uA detector tails. x1 then sat within -15 to +5 mV of vref1 at the five corners, but the output NMOS still carried 141 to 201 uA, because the vref1 replica ran at 11.6 to 12.2 uA instead of 10 uA (its vbp source at 1.2 V source-drain against 0.5 V in the reference) and the loads lost 8%.
+2. The references became wide-swing cascode mirrors: the input diode and the vbp reference are held at the sinks' Vds by cascodes on vbnc, vbpc is one vbp diode drop plus a cascode diode below vdd, so every vbp source cascoded by vbpc sits at the Vsd of the vbp diode, and the vref1 and vbnc sources are cascoded. The cmfb1 diodes got cascodes on vbnc. The vref1 replica went to 25 uA (1/6 of the output NMOS). The output NMOS then carried 141.6 to 161.6 uA over the five corners with x1 within 8 mV of vref1, but pm_cm_stage1 fell to 57 degrees at ff_1v98_m20c and ff_1v62_85c, with the cm1 node (2.5 pF of sink gates at L = 8 um) as the second pole.
+3. The cm1 sinks went to L = 4 um at the same W/L, so their gate area fell four times; the noise at ss_1v62_85c rose from 31.0 to 32.4 nV/rtHz. Later, with the slower PMOS mirror of the output stage (see the next entry), pm_cm_stage1 fell to 52.4 degrees at ff_1v98_m20c. The cmfb1 diode went to the sink's own size at 80 uA (80 uA detector tails), which doubles its transconductance for the same K Gm, and the margin came back to 75.9 degrees there.
+
+With the replica at 25 uA, ten mismatch samples at tt gave an output current from 129 to 160 uA (14.1% worst against the 15% row), mostly from the replica's threshold (5 um2, 2.4 mV sigma). The replica went to W = 20 um at 50 uA (10 um2, a third of the output NMOS), which gave 133 to 161 uA (11.3% worst). Doubling the detector pairs to 160 um2 changed the spread within the sampling noise and was taken back.
+
+## Output common mode 34 mV from vdd/2
+
+The second-stage loop's diode-loaded error amplifier gave 7 to 11 dB of loop gain, and the output common mode sat 34 mV from vdd/2 at ss_1v62_85c and ff_1v98_m20c (commit 5c8b1d7). With the first-stage repair the output stage carries its full current at every corner, and the error grew to -81 mV at ss_1v62_m20c, where the loop needed more than its 30 uA of injection. A preamplifier (NMOS pair with 56 kohm res_high_po loads, gain about 14) now drives the steering pair, whose tail still bounds the injection to 30 uA. The remaining error came from the injection range: the class-AB mirror ratio moved by 18% between ss_1v62_m20c and ff_1v98_m20c through channel-length modulation, so the needed injection ran from 4.5 to 28.6 uA. The mirror went from L = 0.5 um to L = 0.75 um (L = 1 um halved the spread but made the mirror pole slow enough to take pm_cm_stage1 to 52 degrees), its ratio to 4.25 and the keepers to 12.5 uA, which centres the injection. The quiescent bench then gave an output common mode within 6.1 mV of vdd/2 and an injection of at most 16.5% of the output current at the five corners.
+
+## Bias dead state after the supply ramp
+
+The first cut of the cascoded bias met every operating-point figure, but the startup bench, with reset now held for the whole run, settled after 18.3 us at tt and 20.0 us at ss_1v62_85c and ended with vref1 at 0.16 V and the outputs at 0.70 V. The cascode gates vbnc and vbpc each needed the other, through the cascoded sinks of the vbp and vbpc branches and the cascoded vbnc source, so the supply ramp left the bias in a partly dead state that the operating point never shows. The vbpc branch's sink lost its cascode and the vbnc source now takes its gate from the vbpc branch's own diode (pbc, equal to vbp by construction), so vbnc and vbpc need only vbn, and vbn comes from the input current. The startup bench then settled before the end of the ramp at the five corners, and the output-stage current stayed within 6.4% of 150 uA.
