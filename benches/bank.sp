@@ -35,8 +35,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let tau_code15_ns = tau*1e9
     echo "tau_code15_ns = $&tau_code15_ns"
   end
+  * a falling step counts as much as a rising one
   if $code > 0
-    let step = 100*(tau - $previous)/$previous
+    let step = 100*abs(tau - $previous)/$previous
     if step > $stepmax
       set stepmax = "$&step"
     end

@@ -48,6 +48,12 @@ proc ::nowra::bench::prepare {} {
         }
     }
 
+    if {[string match .include* [ota_include [setting NETLIST]]]} {
+        puts "nowra_ota: schematic, spice/nowra_ota.spice"
+    } else {
+        puts "nowra_ota: from the netlist that signoff gives"
+    }
+
     file mkdir $folder
     cd $folder
     set channel [open [file join $folder .spiceinit] w]
@@ -60,7 +66,9 @@ proc ::nowra::bench::prepare {} {
 # changes, so the mismatch draw of the sample stays the same.
 proc ::nowra::bench::header_at {temperature tag} {
     set header [setting HEADER]
-    set channel [open $header r]
+    if {[catch {open $header r} channel]} {
+        ::nowra::trim::Fail "cannot read the header $header: $channel"
+    }
     set text [read $channel]
     close $channel
 
@@ -76,11 +84,38 @@ proc ::nowra::bench::header_at {temperature tag} {
     return $path
 }
 
+# Include line for nowra_ota. Once the core is drawn, signoff's netlist holds
+# its extraction, and including the schematic as well would simulate that one.
+proc ::nowra::bench::ota_include {netlist} {
+    variable root
+
+    if {[catch {open $netlist r} channel]} {
+        ::nowra::trim::Fail "cannot read the netlist $netlist: $channel"
+    }
+    set text [read $channel]
+    close $channel
+
+    if {[regexp -line -nocase {^[ \t]*\.subckt[ \t]+nowra_ota([ \t]|$)} $text]} {
+        return "* nowra_ota from $netlist"
+    }
+    return ".include [file join $root spice nowra_ota.spice]"
+}
+
+# Fails unless the wave reaches the stop time.
+proc ::nowra::bench::whole_transient {wave} {
+    variable stop_time
+
+    lassign [::nowra::trim::read_wave $wave] times
+    if {[lindex $times end] < $stop_time * (1 - 1e-6)} {
+        ::nowra::trim::Fail "$wave ends at [lindex $times end] s, before the end of the transient"
+    }
+    return $wave
+}
+
 # One transient: deck from the template, ngspice, checks. Returns the wave file.
 proc ::nowra::bench::ramp {header tag code step} {
     variable root
     variable template
-    variable stop_time
 
     set folder [setting DIR]
     set name ramp_${tag}_code${code}_[expr {$step > 0 ? "plus" : "minus"}]
@@ -93,8 +128,9 @@ proc ::nowra::bench::ramp {header tag code step} {
     set channel [open $template r]
     set text [read $channel]
     close $channel
-    set text [string map [list @HEADER@ $header @NETLIST@ [setting NETLIST] \
-        @ROOT@ $root @CODE@ $code @STEP@ $step @WAVE@ $wave] $text]
+    set netlist [setting NETLIST]
+    set text [string map [list @HEADER@ $header @NETLIST@ $netlist \
+        @OTA@ [ota_include $netlist] @ROOT@ $root @CODE@ $code @STEP@ $step @WAVE@ $wave] $text]
     set channel [open $deck w]
     puts -nonewline $channel $text
     close $channel
@@ -119,12 +155,7 @@ proc ::nowra::bench::ramp {header tag code step} {
         }
     }
 
-    # whole transient present
-    lassign [::nowra::trim::read_wave $wave] times
-    if {[lindex $times end] < $stop_time * (1 - 1e-6)} {
-        ::nowra::trim::Fail "$wave ends at [lindex $times end] s, before the end of the transient"
-    }
-    return $wave
+    return [whole_transient $wave]
 }
 
 proc ::nowra::bench::nanoseconds {seconds} {

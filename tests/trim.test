@@ -56,6 +56,16 @@ test trim-code9-code {code 9, not clamped} {
     ::nowra::trim::trim_code [pair_tau falling_code9.txt rising_code9.txt]
 } {code 9 clamped 0}
 
+# curved ramps: only the two samples around a crossing give these times
+
+test trim-curved-falling {chords of the falling parabola cross at 1220.889 ns and 1498.812 ns} {
+    lmap time [::nowra::trim::ramp_times [wave falling_curved.txt] falling {0.1 0.5}] {ns $time}
+} {1220.889 1498.812}
+
+test trim-curved-rising {and those of the rising one at the same times} {
+    lmap time [::nowra::trim::ramp_times [wave rising_curved.txt] rising {0.1 0.5}] {ns $time}
+} {1220.889 1498.812}
+
 # clamping
 
 test trim-clamp-low {400 ns clamps at code 0 with the flag set} {

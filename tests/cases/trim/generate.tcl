@@ -1,10 +1,12 @@
 # Generates the synthetic ramp files in this folder: tclsh tests/cases/trim/generate.tcl
 
-# Each file is a straight-line ramp from reset release at 1 us, written as
+# Most files are straight-line ramps from reset release at 1 us, written as
 # ngspice's wrdata would write V(outp,outn). The time step cycles through
-# uneven values so that crossings fall between samples and only interpolation
-# gets them right. Slope magnitude is (input + offset) / tau, so with no
-# offset the 0.1 V crossing is at 1 us + tau and the 0.5 V one at 1 us + 5 tau.
+# uneven values so that crossings fall between samples. Slope magnitude is
+# (input + offset) / tau, so with no offset the 0.1 V crossing is at 1 us + tau
+# and the 0.5 V one at 1 us + 5 tau. On a straight line every pair of samples
+# gives the same crossing, so the curved ramps at the end are the ones that
+# check the crossing comes from the two samples around it.
 
 set folder [file dirname [file normalize [info script]]]
 set generator tests/cases/trim/generate.tcl
@@ -118,3 +120,23 @@ set lines [lrange [ramp_lines falling 250e-9 0.1] 200 end]
 set start [expr {[lindex [lindex $lines 0] 0] * 1e6}]
 write_case falling_250n_late_start.txt \
     "falling ramp, tau 250 ns, starting at $start us when it is already past 0.1 V" $lines
+
+# whole ramp less its last sample, 11.5 ns short of the 3.5 us transient
+write_case falling_250n_short.txt \
+    "falling ramp, tau 250 ns, last sample (3.5 us) missing" \
+    [lrange [ramp_lines falling 250e-9 0.1] 0 end-1]
+
+# Parabola 2 V x (t - 1 us)^2 / (1 us)^2 on a 70 ns grid, held at 1.2 V. The
+# chords around the crossings meet 0.1 V at 1220.889 ns and 0.5 V at
+# 1498.812 ns, where the parabola itself is at 1223.607 ns and 1500 ns.
+foreach direction {falling rising} {
+    set lines {}
+    for {set index 0} {$index * 70e-9 <= $stop * (1 + 1e-12)} {incr index} {
+        set time [expr {$index * 70e-9}]
+        set magnitude [expr {$time <= $release ? 0.0 : min(2.0 * (($time - $release) / 1e-6) ** 2, $rail)}]
+        set value [expr {$direction eq "falling" && $magnitude > 0 ? -$magnitude : $magnitude}]
+        lappend lines [format " %.10e  %.10e " $time $value]
+    }
+    write_case ${direction}_curved.txt \
+        "$direction parabola 2 V x (t - 1 us)^2 / (1 us)^2 held at 1.2 V, 70 ns samples" $lines
+}

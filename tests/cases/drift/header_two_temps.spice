@@ -1,0 +1,7 @@
+* run at tt, 1.8 V, 27 C, with a second temperature line
+.param MC_MM_SWITCH=1
+.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
+.option seed=1
+.temp 27
+.param vdd=1.8
+  .temp 85
