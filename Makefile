@@ -71,7 +71,7 @@ layout-plot: build/layout/nowra_ota.gds
 
 # every bench at the crossing corners, outside CI, into doc/crossings.md
 crossings: netlists
-	python3 crossings/run.py
+	tclsh crossings/run.tcl
 
 clean:
 	rm -rf build
