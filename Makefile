@@ -30,13 +30,18 @@ check-schematics:
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlists
-	signoff run signoff/nowra.toml
+# both configurations; a FAIL in the first still lets the second run, and fails the target
+signoff: netlists layout
+	@status=0; \
+	for config in signoff/nowra.toml signoff/nowra_ota.toml; do \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 test: check-schematics netlists unit signoff
 
 # main job: the integrator's transient at typical
-integrate: netlists
+integrate: netlists layout
 	signoff sim signoff/nowra.toml integrate --corner tt_1v80_27c
 
 # drawn op-amp core: layout, its LVS schematic and the bias subcircuit for its deck

@@ -47,15 +47,15 @@ lholdp outp vgp 1g
 lholdn outn vgn 1g
 .ends nowra_held
 
-* op-amp and bias in open loop: DC through 1 GH from each output to its inverting input,
-* AC through 1 uF. vshiftp and vshiftn (0 V unless altered) offset the held output level.
-.subckt nowra_openloop vdd vss ibias inp inn outp outn vgp vgn
-xbias vdd vss ibias vbp vbpc vbn vbnc vref1 vcm nowra_bias
-xota vdd vss vgp vgn x1p x1n x1p x1n outp outn outp outn vbp vbpc vbn vbnc vref1 vcm nowra_ota
+* open-loop hold around the op-amp: DC through 1 GH from each output to its inverting
+* input, AC through 1 uF. vshiftp and vshiftn (0 V unless altered) offset the held
+* output level. The op-amp and bias stay at the deck's top level, because signoff maps
+* probes into an extracted cell only there.
+.subckt nowra_openloop_hold inp inn outp outn vgp vgn
 vshiftp outp holdp dc 0
 vshiftn outn holdn dc 0
 lholdp holdp vgp 1g
 lholdn holdn vgn 1g
 ccoupp inp vgp 1u
 ccoupn inn vgn 1u
-.ends nowra_openloop
+.ends nowra_openloop_hold

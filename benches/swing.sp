@@ -6,7 +6,9 @@ vsup vdd 0 {vdd}
 xdrive ibias inp inn code3 code2 code1 code0 reset nowra_drive acd=1
 * open loop as in the openloop bench; the shift sources in the hold paths set V(outp,outn)
 * to vshiftp - vshiftn while the inputs stay at the output common mode
-xol vdd 0 ibias inp inn outp outn vgp vgn nowra_openloop
+xbias vdd 0 ibias vbp vbpc vbn vbnc vref1 vcm nowra_bias
+xota vdd 0 vgp vgn x1p x1n x1p x1n outp outn outp outn vbp vbpc vbn vbnc vref1 vcm nowra_ota
+xhold inp inn outp outn vgp vgn nowra_openloop_hold
 xload outp outn 0 nowra_load
 
 .control
@@ -20,8 +22,8 @@ let index = 0
 while index < 17
   let shiftp = levels[index]/2
   let shiftn = -shiftp
-  alter v.xol.vshiftp dc = $&shiftp
-  alter v.xol.vshiftn dc = $&shiftn
+  alter v.xhold.vshiftp dc = $&shiftp
+  alter v.xhold.vshiftn dc = $&shiftn
   op
   let reached[index] = v(outp) - v(outn)
   ac lin 1 1 1
