@@ -75,7 +75,7 @@ layout-plot: build/layout/nowra_ota.gds
 	$(or $(PYTHON_EXE),python3) doc/plots/layout.py build/layout/nowra_ota.gds doc/plots/nowra_ota_layout.png
 
 # every bench at the crossing corners, outside CI, into doc/crossings.md
-crossings: netlists
+crossings: netlists layout
 	tclsh crossings/run.tcl
 
 clean:

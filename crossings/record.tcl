@@ -551,6 +551,30 @@ proc crossings::figure_text {row values worst} {
     return $text
 }
 
+# Reasons for listed misses: one line each, ROW CORNER then the reason, # for comments
+proc crossings::read_reasons {path} {
+    set reasons {}
+    if {![file exists $path]} {
+        return $reasons
+    }
+    set channel [open $path r]
+    set number 0
+    foreach line [split [read $channel] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S+)\s+(\S.*)$} $line -> row corner reason]} {
+            close $channel
+            fail "$path line $number: ROW CORNER REASON expected"
+        }
+        dict set reasons [list $row $corner] $reason
+    }
+    close $channel
+    return $reasons
+}
+
 proc crossings::table {lines} {
     set out [list "| Row | Corner | Figure | Limit | Result |" "|---|---|---|---|---|"]
     foreach line $lines {
@@ -673,12 +697,30 @@ proc crossings::build {config run_folder info} {
     if {[llength $changed] > 0} {
         append state " (uncommitted changes in [join $changed {, }])"
     }
-    set kinds [join [lsort $netlists] " and "]
-    if {$kinds eq ""} {
-        set kinds no
+    # signoff's values.csv calls a mix of extracted and schematic cells "schematic", so the
+    # netlists the run simulated are named from its own netlists folder
+    set extracted {}
+    set schematic {}
+    foreach path [lsort [glob -nocomplain -directory [file join $run_folder run netlists] *.spice]] {
+        set name [file tail $path]
+        if {[regexp {^(.+)\.schematic\.spice$} $name -> cell]} {
+            lappend schematic $cell
+        } elseif {[regexp {^(.+)\.spice$} $name -> cell]} {
+            lappend extracted $cell
+        }
+    }
+    if {[llength $extracted] + [llength $schematic] == 0} {
+        fail "no netlist in [file join $run_folder run netlists]"
+    }
+    set parts {}
+    if {[llength $extracted]} {
+        lappend parts "[join $extracted {, }] from its extracted layout"
+    }
+    if {[llength $schematic]} {
+        lappend parts "[join $schematic {, }] from the schematic"
     }
     set minutes [format %.1f [expr {[dict get $info seconds] / 60.0}]]
-    lappend out "This record is from $state on $kinds netlists.\
+    lappend out "This record is from $state, with [join $parts { and }].\
         [llength $benches] benches ran at [llength $corners] corners in $minutes minutes,\
         two simulations at a time." ""
 
@@ -710,7 +752,16 @@ proc crossings::build {config run_folder info} {
             append text "."
         }
         lappend out $text ""
-        lappend out {*}[table $misses]
+        set reasons [read_reasons [file join $::crossings::root crossings reasons.txt]]
+        lappend out "| Row | Corner | Figure | Limit | Result | Reason |" "|---|---|---|---|---|---|"
+        foreach line $misses {
+            set key [lrange $line 0 1]
+            set reason "no reason listed in crossings/reasons.txt"
+            if {[dict exists $reasons $key]} {
+                set reason [dict get $reasons $key]
+            }
+            lappend out "| [join $line { | }] | $reason |"
+        }
     } else {
         lappend out "Every row met its limit at every crossing corner."
     }

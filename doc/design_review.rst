@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the integrator was read by reviewers who had no part in it, working from the specification and the plan alone by hand calculation from the kit's model files. A second reading of the plan and the specification added cases 10 to 12. Each finding below has its failing case, its severity, what was done, and the bench or run that covers it. Rows refer to the specification's rows by their names in the limits file.
+The plan of the integrator was read by reviewers who had no part in it, working from the specification and the plan alone by hand calculation from the kit's model files. A second reading of the plan and the specification added cases 10 to 12. After the first landing the circuit was read again with its benches run at the corners and at the crossings of the specification's ranges, which added cases 13 to 22. Each finding below has its failing case, its severity, what was done, and the bench or run that covers it. Rows refer to the specification's rows by their names in the limits file.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,57 @@ The plan of the integrator was read by reviewers who had no part in it, working 
    * - 12
      - Loop UGF and the three phase margins are held on the schematic only, while the specification asks for them extracted, so wiring capacitance at the folding nodes, x1 and cm1 could take 8 degrees unseen.
      - serious
-     - Once the op-amp core is drawn, loop_dm, loop_cm1 and loop_cm2 run with the extracted nowra_ota at every corner and the UGF and margin rows are held to those figures. The core is not drawn yet, so this stays on the pending list.
-     - pending until the drawn core exists
+     - nowra_ota is drawn and every bench simulates its C-only extraction (4.7 pF of wiring), so loop_dm, loop_cm1 and loop_cm2 hold loop_ugf and the three margins on the extracted core at every corner. The run at commit ea60553 gave 39.7 MHz, 73.3, 69.5 and 70.1 degrees at the worst corners.
+     - loop_ugf, pm_differential, pm_cm_stage1, pm_cm_stage2
+   * - 13
+     - The first-stage loop did not hold x1 at vref1. At ss, 1.62 V, -20 C the vbp sources lost 12% against their reference, x1 sat 63 mV low and the output stage carried 51 uA instead of 150 uA; at tt x1 was 25 mV low (129 uA).
+     - serious
+     - Wide-swing cascode references (every cascoded vbp source at the Vsd of the vbp diode, the input diode and the vbp reference at the sinks' Vds), half of each sink under cm1, an LVT cm1 mirror with a cascoded 80 uA diode, a vref1 replica of 10 um2 at 50 uA. The sign-off run at commit ea60553 gave the output-stage current within 4.2% of 150 uA at the five corners and 13.5% on the worst of ten samples at tt.
+     - project rows output_stage_current and output_stage_current_mismatch (quiescent bench)
+   * - 14
+     - At ff and 85 C the cmfb1 pairs had 77 mV source-drain above the cm1 diode (0.85 V), x1 sat 71 mV high and the output stage carried 433 uA; the second-stage loop ran out of range.
+     - serious
+     - The cm1 diode and sinks are nfet_01v8_lvt, whose gate voltage falls with temperature as the detector's sources do (cm1 about 0.72 V at ff_1v62_85c, 0.24 V under the pairs' sources). ff_1v62_85c is a locked corner.
+     - every row at ff_1v62_85c; injection_share
+   * - 15
+     - At ss, 1.62 V, -20 C with res and cap low, pm_differential was 54.4 degrees at code 15 and bank_covers_high 250.75 ns, on the schematic at commit 5c8b1d7.
+     - serious
+     - With the output stage at its full current the differential margin is set by the extracted core; see the crossings record for that case.
+     - crossings record (doc/crossings.md), rows pm_differential and bank_covers_high
+   * - 16
+     - The diode-loaded cmfb2 error amplifier gave 7 to 11 dB of loop gain and held the output common mode 34 mV from vdd/2; after the first-stage repair it ran out of injection at ss, 1.62 V, -20 C (-81 mV).
+     - minor
+     - A preamplifier with resistor loads (gain about 14) ahead of the steering pair, whose 30 uA tail still bounds the injection; the class-AB mirror at L = 0.75 um and the keepers at 15 uA centre the injection. Within 5.5 mV at the five corners in the run at ea60553, pm_cm_stage2 70.1 degrees or more.
+     - project rows output_common_mode and injection_share; pm_cm_stage2
+   * - 17
+     - The kit's MIM generator draws at most 30 um by 30 um, so a 47 um Miller capacitor would be drawn 41% small and fail LVS.
+     - serious
+     - Each Miller capacitor is four 23.5 um units, in the schematic and the layout.
+     - LVS of nowra_ota (signoff/nowra_ota.toml)
+   * - 18
+     - xschem comments out the top cell's .subckt, so its leaf netlists could serve neither as the LVS schematic nor as a bias subcircuit for a deck.
+     - serious
+     - `make lvs-netlist` netlists the leaves with top_is_subckt set and writes the LVS schematic from them and nowra_ota above.
+     - LVS of nowra_ota; dc_gain in signoff/nowra_ota.toml
+   * - 19
+     - Under a layout fault only nets labelled in the top cell can be probed, and signoff maps probes into an extracted cell only at the deck's top level.
+     - minor
+     - The tails, cmfb1's ta and tb, cmfb2's tail and nb, and cm2 are labelled on metal in the top cell; openloop, swing and quiescent place the op-amp at the deck's top level.
+     - openloop and quiescent on the extracted core; the layout fault
+   * - 20
+     - startup released reset at 12 us, so on a mismatch sample the offset ramped the output and no figure came; offset was output-referred; bank.step_pct missed a falling step; no trim test caught interpolation from the wrong samples; drift's worst-of-two had no test.
+     - minor
+     - Reset held for the whole startup run with final values from an operating point; offset referred to the input through the closed-reset gain; step magnitudes; curved trim ramps and drift tests with unequal values in both orders.
+     - starts_up, offset_sigma, bank_step; tests/trim.test and tests/bench.test
+   * - 21
+     - The first cascoded bias had no start-up path: vbnc and vbpc each needed the other, and with reset held the supply ramp left vref1 at 0.16 V and the outputs at 0.70 V, although every operating point was right.
+     - serious
+     - vbpc's sink has no cascode and vbnc's source takes its gate from the vbpc branch's own diode, so both need only vbn. The startup bench settles before the end of the ramp at the five corners.
+     - starts_up at every corner
+   * - 22
+     - The drawn core's first floorplan put 108 fF on the preamplifier's load nodes and took pm_cm_stage2 to 49.1 degrees.
+     - serious
+     - The load resistors sit in the preamplifier's row (38 fF); 73 degrees at tt on the extracted core.
+     - pm_cm_stage2 on the extracted core at every corner
 
 Not examined: overload recovery, the class-AB common-mode conductance under mismatch by calculation (the stability rows cover it at the corners), and the control logic's behaviour with rst_n.

@@ -53,3 +53,19 @@ The second-stage loop's diode-loaded error amplifier gave 7 to 11 dB of loop gai
 ## Bias dead state after the supply ramp
 
 The first cut of the cascoded bias met every operating-point figure, but the startup bench, with reset now held for the whole run, settled after 18.3 us at tt and 20.0 us at ss_1v62_85c and ended with vref1 at 0.16 V and the outputs at 0.70 V. The cascode gates vbnc and vbpc each needed the other, through the cascoded sinks of the vbp and vbpc branches and the cascoded vbnc source, so the supply ramp left the bias in a partly dead state that the operating point never shows. The vbpc branch's sink lost its cascode and the vbnc source now takes its gate from the vbpc branch's own diode (pbc, equal to vbp by construction), so vbnc and vbpc need only vbn, and vbn comes from the input current. The startup bench then settled before the end of the ramp at the five corners, and the output-stage current stayed within 6.4% of 150 uA.
+
+## Output-stage current under mismatch read twice
+
+The quiescent bench first printed the output-stage current of each side from a replica of the output NMOS on that side's x1 and output. On the extracted core at tt, sample 7 of ten gave 162.8 uA on one side and 177.7 uA (18.5%) on the other. In a mismatch sample x1p and x1n part by what the loop needs to balance the real output devices, and a replica with its own threshold counts that difference a second time. The bench now takes the mean of the two sides, which follows the x1 common mode that the first-stage loop holds, and the same samples gave 140.0 to 170.3 uA (13.5% worst).
+
+## Second-stage loop margin lost to the preamplifier's wiring
+
+The first floorplan of the drawn core put the preamplifier's 56 kohm load resistors in the resistor row, away from its pair, and the extracted core gave pm_cm_stage2 of 49.1 degrees at tt (`signoff sim` of loop_cm2 on a private copy of the configuration with the core drawn). The long wires put 108 fF on pa and pb, a pole near 26 MHz inside a loop that crosses at about 20 MHz. The resistors moved into the preamplifier's row, which cut pa and pb to 38 fF, and the margin came back to 73.3 degrees at tt.
+
+## Circuit fault not seen through the drawn core
+
+The planted fault that swaps the inputs of both cmfb1 pairs was first a patch of the cmfb1 schematic alone. Once the benches simulate the extracted core, a schematic slip in a drawn leaf reaches no bench, and the sign-off run at commit ea60553 reported that no item of output_stage_current went from pass to fail. A designer's slip in a drawn cell is carried into its layout, since LVS would stop it otherwise, so the patch now swaps the inputs in the schematic and in the layout script's device table alike and rebuilds both. On a copy with the patch, the quiescent bench at tt gave an output-stage current of 6.85 mA.
+
+## Inner nets of the extracted core not probed
+
+With nowra_ota extracted, the openloop bench gave no figure at any corner (a singular matrix at xol.xota.xstage1.tail). signoff maps a probe into an extracted cell only where the cell's instance sits at the deck's top level, and the openloop, swing and quiescent benches reached the op-amp through a subcircuit of the fixture. These benches now place nowra_bias and nowra_ota (with nowra_rin and nowra_bank for quiescent) at the top level, and the fixture keeps only the open-loop hold network. The layout labels the probed nets in the top cell, cm2 among them.
