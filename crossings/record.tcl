@@ -317,6 +317,17 @@ proc crossings::toml::plain {item} {
 
 # Configuration
 
+proc crossings::read_text {path label} {
+    try {
+        set handle [open $path r]
+        set content [read $handle]
+        close $handle
+    } on error {message} {
+        fail "cannot read $label: $message"
+    }
+    return $content
+}
+
 # The configuration with its includes, as a dict of corners, own_corners,
 # benches and rows, each a list of dicts
 proc crossings::load_config {relative {seen {}}} {
@@ -324,14 +335,7 @@ proc crossings::load_config {relative {seen {}}} {
     if {$relative in $seen} {
         fail "$relative includes itself"
     }
-    set path [file join $root $relative]
-    try {
-        set handle [open $path r]
-        set content [read $handle]
-        close $handle
-    } on error {message} {
-        fail "cannot read $relative: $message"
-    }
+    set content [read_text [file join $root $relative] $relative]
     set data [toml::parse $content $relative]
 
     set merged {corners {} benches {} rows {}}
@@ -392,13 +396,7 @@ proc crossings::truthy {value} {
 
 # A dict from {row corner} to the values in print order, and the netlist kinds seen
 proc crossings::read_values {path} {
-    try {
-        set handle [open $path r]
-        set content [read $handle]
-        close $handle
-    } on error {message} {
-        fail "cannot read $path: $message"
-    }
+    set content [read_text $path $path]
     set lines [split [string map {"\r\n" "\n"} $content] "\n"]
     if {[lindex $lines end] eq ""} {
         set lines [lrange $lines 0 end-1]

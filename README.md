@@ -14,62 +14,87 @@ With v(inp) > v(inn) the differential output ramps down: d(V(outp) - V(outn))/dt
                    +-- nowra_bank: (18 + code) x 0.85 pF per side, reset switch with 1 kohm
 ```
 
-The first-stage loop holds the class-AB gate level x1 at vref1, the gate voltage of an nfet_01v8_lvt replica of the output NMOS, so the second stage's quiescent current is a mirror ratio of the bias current at every corner. The second-stage loop senses the output level through resistors with bypass capacitors and only trims it, through a PMOS injection of at most 30 uA per side, 20% of the 150 uA stage current.
+The first-stage loop holds the class-AB gate level x1 at vref1, the gate voltage of an nfet_01v8_lvt replica of the output NMOS, so the second stage's quiescent current is a mirror ratio of the bias current at every corner. That only works if the loop's error stays within about 10 mV, because the output current moves by one e-fold for 60 to 70 mV of x1. The bias is therefore built from wide-swing cascode mirrors, so every cascoded vbp source sits at the source-drain voltage of its reference diode, and half of each first-stage sink is driven by cm1 through an LVT mirror, whose gate voltage falls with temperature as the detector's does. The second-stage loop senses the output level through resistors with bypass capacitors and only trims it, through a PMOS injection of at most 30 uA per side, 20% of the 150 uA stage current; a resistor-loaded preamplifier ahead of its steering pair holds the output common mode within 10 mV of vdd/2.
+
+The op-amp core nowra_ota (both stages and both common-mode loops) is drawn in Magic and every bench simulates its C-only extraction. The bias, the input resistors and the bank stay schematic.
 
 ## Results
 
-Worst figure of each row of the specification over the four corners (tt_1v80_27c, ss_1v62_85c, ss_1v62_m20c, ff_1v98_m20c) and the mismatch samples the row asks for. Every figure is from the schematic netlists (no layout exists yet), from the run `signoff run signoff/nowra.toml` on commit 9df1a9f, whose verdict was SIGNOFF OPEN.
+Worst figure of each row of the specification over the five corners (tt_1v80_27c, ss_1v62_85c, ss_1v62_m20c, ff_1v98_m20c, ff_1v62_85c) and the mismatch samples the row asks for, from the run `bash .ci/run` on a fresh clone of commit 397fb1c, whose verdicts were SIGNOFF OPEN for signoff/nowra.toml and SIGNOFF PASS for signoff/nowra_ota.toml. "Extracted" means nowra_ota from its extracted layout with the bias, input resistors and bank from their schematics; signoff's own table calls that mix "on the schematic", while each run's cells.spice holds the extracted core.
 
 | Row | Limit | Figure | Corner | From |
 |---|---|---|---|---|
-| dc_gain | >= 66 dB | 84.3 dB | ss_1v62_85c | schematic |
-| loop_ugf | >= 25 MHz | 36.1 MHz | ss_1v62_m20c | schematic |
-| pm_differential | >= 55 deg | 73.2 deg | ss_1v62_m20c | schematic |
-| pm_cm_stage1 | >= 55 deg | 68.8 deg | ff_1v98_m20c | schematic |
-| pm_cm_stage2 | >= 55 deg | 121.0 deg | ss_1v62_m20c | schematic |
-| psrr_20k (16 samples) | >= 50 dB | 66.9 dB | ss_1v62_m20c, sample 4 | schematic |
-| noise_10k | <= 40 nV/rtHz | 31.9 nV/rtHz | ss_1v62_85c | schematic |
-| tau_trimmed | 240 to 260 ns | 246.5 ns | ss_1v62_m20c | schematic |
-| tau_trimmed_mismatch (10 samples) | 240 to 260 ns | 248.9 ns | tt_1v80_27c, sample 10 | schematic |
-| power | <= 3.0 mW | 1.45 mW | tt_1v80_27c | schematic |
-| bank_step | <= 6 % | 5.45 % | ss_1v62_m20c | schematic |
-| bank_covers_low | <= 250 ns | 246.6 ns | ss_1v62_85c | schematic |
-| bank_covers_high | >= 250 ns | 254.2 ns | ff_1v98_m20c | schematic |
-| integrates_typical | 237.5 to 262.5 ns | 249.7 ns | tt_1v80_27c | schematic |
-| integrates | <= 1 % | 0.0089 % | ss_1v62_85c | schematic |
-| starts_up | <= 20 us | 2.0 us | ff_1v98_m20c | schematic |
-| ramp_code0_full_swing (project row) | <= 1 % | 0.0089 % | ss_1v62_85c | schematic |
+| dc_gain | >= 66 dB | 83.8 dB | ff_1v62_85c | extracted |
+| dc_gain (nowra_ota alone) | >= 66 dB | 87.4 dB | ss_1v62_85c | extracted |
+| loop_ugf | >= 25 MHz | 39.7 MHz | ss_1v62_85c | extracted |
+| pm_differential | >= 55 deg | 73.3 deg | ff_1v62_85c | extracted |
+| pm_cm_stage1 | >= 55 deg | 69.5 deg | ff_1v98_m20c | extracted |
+| pm_cm_stage2 | >= 55 deg | 70.1 deg | ff_1v98_m20c | extracted |
+| psrr_20k (16 samples) | >= 50 dB | 63.6 dB | ss_1v62_m20c, sample 9 | extracted |
+| noise_10k | <= 40 nV/rtHz | 32.4 nV/rtHz | ss_1v62_85c | extracted |
+| tau_trimmed | 240 to 260 ns | 246.7 ns | ff_1v98_m20c | extracted |
+| tau_trimmed_mismatch (10 samples) | 240 to 260 ns | 251.0 ns | tt_1v80_27c, sample 1 | extracted |
+| power | <= 3.0 mW | 1.96 mW | tt_1v80_27c | extracted |
+| bank_step | <= 6 % | 5.45 % | ss_1v62_m20c | extracted |
+| bank_covers_low | <= 250 ns | 246.9 ns | ss_1v62_85c | extracted |
+| bank_covers_high | >= 250 ns | 254.3 ns | ff_1v98_m20c | extracted |
+| integrates_typical | 237.5 to 262.5 ns | 249.9 ns | tt_1v80_27c | extracted |
+| integrates | <= 1 % | 0.011 % | ff_1v62_85c | extracted |
+| starts_up | <= 20 us | 0 us | every corner | extracted |
 | model_agrees | <= 5 % | not built | - | - |
 | logic_bench, logic_reset, logic slacks, logic_routed | as locked | not built | - | - |
-| psrr_1m (stretch, 16 samples) | >= 30 dB | 51.8 dB | ff_1v98_m20c, sample 12 | schematic |
-| swing_2vpp (stretch) | <= 6 dB | 4.10 dB | ss_1v62_85c at 1.62 V | schematic |
-| offset_sigma (reported, 30 samples) | - | 1.21 mV | tt_1v80_27c | schematic |
-| tau_drift (reported) | - | 3.33 % | ff_1v98_m20c | schematic |
+| psrr_1m (stretch, 16 samples) | >= 30 dB | 48.7 dB | ss_1v62_85c, sample 5 | extracted |
+| swing_2vpp (stretch) | <= 6 dB | 5.61 dB | ff_1v62_85c at 1.62 V | extracted |
+| offset_sigma (reported, 30 samples) | - | 9.62 mV | tt_1v80_27c | extracted |
+| tau_drift (reported) | - | 3.36 % | ff_1v98_m20c | extracted |
 
-What is not met or not built is listed in signoff/pending, which CI prints: the model, the control logic and its flow, the drawn op-amp core with its extraction (so no row is yet held on an extracted netlist), and the planted faults.
+The project adds these rows of its own.
+
+| Row | Limit | Figure | Corner | From |
+|---|---|---|---|---|
+| ramp_code0_full_swing | <= 1 % | 0.011 % | ff_1v62_85c | extracted |
+| output_stage_current (within 150 uA) | <= 15 % | 4.2 % | ff_1v62_85c | extracted |
+| output_stage_current_mismatch (10 samples) | <= 15 % | 13.5 % | tt_1v80_27c, sample 7 | extracted |
+| injection_share | <= 20 % | 17.3 % | ss_1v62_m20c | extracted |
+| injection_share_mismatch (10 samples) | <= 20 % | 17.3 % | tt_1v80_27c, sample 5 | extracted |
+| output_common_mode (from vdd/2) | <= 10 mV | 5.5 mV | ff_1v98_m20c | extracted |
+
+The drawn core has no DRC error in the kit's KLayout deck or Magic's rules and matches its schematic in LVS (63 devices, 18 ports), 74,300 um2. Both planted faults are caught: the input pair's gates crossed in the layout script fails LVS, and the inputs of both cmfb1 pairs swapped (in the schematic and the layout alike) take the output-stage current to about 6.9 mA.
+
+offset_sigma is the input at the macro's pins that brings V(outp, outn) to zero with reset closed, so it is about eight times the op-amp's own offset (the closed-reset gain is about -0.12). The offset bench also prints the op-amp-referred value, about 1.2 mV sigma, on a line that is not judged.
+
+What is not met or not built is listed in signoff/pending, which CI prints: the real-number model, the control logic with its flow, and their planted faults. The crossings of the specification's ranges outside the five corners are in doc/crossings.md, with two misses listed there with their reasons (bank_covers_low at ff, 1.62 V, 85 C with res and cap high, 250.4 ns, and output_common_mode at ff, 1.98 V, 85 C with res and cap low, 11.4 mV).
 
 ## Use
 
-The project needs these tools, all on the machine's PATH: `signoff`, the sign-off command (it judges every row; `signoff help`), ngspice, xschem, tclsh and make, with the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs these tools, all on the machine's PATH: `signoff`, the sign-off command (it judges every row; `signoff help`), ngspice, xschem, Magic, Netgen, KLayout, tclsh with tcllib, and make, with the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Two commands do the whole job on a fresh machine, each building the netlists from source first:
+Two commands do the whole job on a fresh machine, each building the netlists and the layout from source first:
 
 ```
 make integrate    # the integrator's transient at typical: tau_ns and nonlinearity_pct
-make test         # schematic check, unit tests, then signoff run signoff/nowra.toml whole
+make test         # bank schematic check, unit tests, then signoff run on both configurations
 ```
 
-`bash .ci/run` is what CI runs: it installs what is missing, prints signoff/pending, runs `make test` and fails unless the verdict is PASS or OPEN. While designing, one bench at one corner is `signoff sim signoff/nowra.toml BENCH --corner CORNER`. `make plots` remakes the datasheet plots.
+`bash .ci/run` is what CI runs: it installs what is missing, prints signoff/pending, runs `make test` and fails unless each configuration's verdict is PASS or OPEN. While designing, one bench at one corner is `signoff sim signoff/nowra.toml BENCH --corner CORNER`. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws nowra_ota with Magic into build/layout/ and writes its LVS schematic and the bias subcircuit into build/lvs/ |
+| `make layout-plot` | the layout picture doc/plots/nowra_ota_layout.png (needs $PYTHON_EXE with the klayout module) |
+| `make crossings` | every bench at the eight crossing corners, outside CI, into doc/crossings.md (about 25 minutes) |
+| `make plots` | the datasheet plots (needs matplotlib) |
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| cells/ | device lists of the seven leaf cells, with the reason for each size; nowra_bank's is typed out by cells/gen_bank.tcl |
-| xschem/ | the leaf schematics, typed out from cells/ by xschem/gen_sch.tcl (`make schematics`) |
+| xschem/ | the leaf schematics, drawn by hand and edited directly, with the reason for each size beside its device; nowra_bank.sch is typed out by xschem/gen_bank.tcl (`make schematics`) |
 | spice/ | nowra_ota and nowra_integrator (and nowra_integrator_open, with the loop pairs apart for the probes) |
+| layout/ | nowra_ota.tcl, the Magic script that places the kit's device generators and wires the core |
 | benches/ | one ngspice deck per bench, the shared fixture, Tian's probe and post script, the trim and drift command benches |
 | trim/ | the production trim procedure in Tcl |
-| tests/ | tcltest cases (`tclsh tests/all.tcl`), inputs in tests/cases/ |
-| signoff/ | the configuration, the locked limits copy and the pending list |
-| doc/ | datasheet, design review, failures log, plots |
+| tests/ | tcltest cases (`tclsh tests/all.tcl`), inputs in tests/cases/, the planted faults in tests/faults/ |
+| signoff/ | the two configurations, the locked limits copies and the pending list |
+| crossings/ | the crossings configuration, its run and record scripts, and the reasons for listed misses |
+| doc/ | datasheet, design review, failures log, crossings record, plots |
