@@ -29,7 +29,7 @@ The op-amp holds the class-AB gate level at vref1, the gate voltage of a replica
 
 ![Differential loop gain at tt for code 0, code 15 and reset closed](plots/loop_dm_tt.png)
 
-Both plots come from `make plots`, which runs the integrate and loop_dm benches at tt_1v80_27c and draws them with doc/plots/plots.py. They were made at commit 9df1a9f on the schematic netlists and have not been remade since the op-amp's repair; the README's table holds the current figures. The layout picture comes from `make layout-plot` on the layout of commit 397fb1c.
+Both plots come from `make plots`, which runs the integrate and loop_dm benches at tt_1v80_27c on the extracted op-amp core and draws them with doc/plots/plots.py; they were made at commit 9177202. The layout picture comes from `make layout-plot` on the layout of commit 397fb1c.
 
 ## Trim
 
