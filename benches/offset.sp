@@ -27,8 +27,8 @@ alter @v.xdrive.vinn[dc] = $&inn_level
 op
 let gain = (v(outp) - v(outn) - ($vout_zero))/$probe
 
-* The reset path makes an inverting amplifier of about -1/12, so the input
-* offset is about 13 times the op-amp's own. That one is printed for reference only.
+* The reset path makes an inverting amplifier of about -0.12, so the input
+* offset is about nine times the op-amp's own. That one is printed for reference only.
 let opamp_mv = 1000*($vout_zero)/(1 - gain)
 echo "closed-reset gain $&gain, output $vout_zero V, op-amp offset $&opamp_mv mV"
 

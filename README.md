@@ -61,7 +61,7 @@ The project adds these rows of its own.
 
 The drawn core has no DRC error in the kit's KLayout deck or Magic's rules and matches its schematic in LVS (63 devices, 18 ports), 74,300 um2. Both planted faults are caught: the input pair's gates crossed in the layout script fails LVS, and the inputs of both cmfb1 pairs swapped (in the schematic and the layout alike) take the output-stage current to about 6.9 mA.
 
-offset_sigma is the input at the macro's pins that brings V(outp, outn) to zero with reset closed, so it is about eight times the op-amp's own offset (the closed-reset gain is about -0.12). The offset bench also prints the op-amp-referred value, about 1.2 mV sigma, on a line that is not judged.
+offset_sigma is the input at the macro's pins that brings V(outp, outn) to zero with reset closed, so it is about nine times the op-amp's own offset (the closed-reset gain is about -0.12). The offset bench also prints the op-amp-referred value on a line that is not judged; its sigma over the same 30 samples was 1.03 mV.
 
 What is not met or not built is listed in signoff/pending, which CI prints: the real-number model, the control logic with its flow, and their planted faults. The crossings of the specification's ranges outside the five corners are in doc/crossings.md, with two misses listed there with their reasons (bank_covers_low at ff, 1.62 V, 85 C with res and cap high, 250.4 ns, and output_common_mode at ff, 1.98 V, 85 C with res and cap low, 11.4 mV).
 

@@ -79,7 +79,7 @@ On the schematic at commit 5c8b1d7 this crossing gave pm_differential 54.4 degre
 These were faults of the benches and tests rather than of the circuit, each found by reading the bench against its figure's definition.
 
 - startup released reset at 12 us, so the op-amp's own offset ramped the output of a mismatch sample (4.6 mV/us at seed 1) and no figure came. Reset is now held for the whole run, and the final values come from an operating point at full supply, which is what caught the bias dead state above.
-- offset printed V(outp, outn) with reset closed. It now divides by the closed-reset gain that the bench measures with a second, 20 mV input, so the figure is the input at the pins that brings the output to zero (about -0.12 gain at tt, so about eight times the op-amp's own offset).
+- offset printed V(outp, outn) with reset closed. It now divides by the closed-reset gain that the bench measures with a second, 20 mV input, so the figure is the input at the pins that brings the output to zero (about -0.12 gain at tt, so about nine times the op-amp's own offset).
 - bank.step_pct took signed steps from 0, so a step where tau falls was missed. It takes magnitudes.
 - openloop's cmfb2 tail replica was W = 20 um, nf = 5 against the real W = 12 um, nf = 3, and its cmfb1 tail replicas still had the old size. They now match the circuit.
 - Every synthetic trim ramp was straight, so interpolating a crossing from the wrong pair of samples passed every trim test. Curved ramps now fail such a slip (tried on scratch copies), and drift's worst-of-two, the trim bench's header check and its short-transient check have tests with unequal values in both orders and bad inputs.
