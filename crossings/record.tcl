@@ -441,13 +441,7 @@ proc crossings::read_values {path} {
 
 # What signoff printed for each bench and corner that is not a list of figures
 proc crossings::read_messages {path benches corners} {
-    try {
-        set handle [open $path r]
-        set content [read $handle]
-        close $handle
-    } on error {message} {
-        fail "cannot read $path: $message"
-    }
+    set content [read_text $path $path]
     set messages {}
     foreach line [split [string map {"\r\n" "\n"} $content] "\n"] {
         if {![regexp {^(\S+) (\S+)(?: \S+=\S+)*: (.*)$} $line -> bench corner text]

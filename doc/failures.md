@@ -83,3 +83,9 @@ These were faults of the benches and tests rather than of the circuit, each foun
 - bank.step_pct took signed steps from 0, so a step where tau falls was missed. It takes magnitudes.
 - openloop's cmfb2 tail replica was W = 20 um, nf = 5 against the real W = 12 um, nf = 3, and its cmfb1 tail replicas still had the old size. They now match the circuit.
 - Every synthetic trim ramp was straight, so interpolating a crossing from the wrong pair of samples passed every trim test. Curved ramps now fail such a slip (tried on scratch copies), and drift's worst-of-two, the trim bench's header check and its short-transient check have tests with unequal values in both orders and bad inputs.
+
+The mean of the two sides was checked against the real devices where they can be named. On the schematic netlists at commit 1580d79 (`signoff sim ... --samples 10 --schematic` at tt, a development deck reading the output NMOS of each side by name), the worst side of the ten samples was 9.5% from 150 uA and the worst two-side mean 8.5%, while the quiescent bench on the same netlists and seeds gave 9.0%. The bench therefore follows the real currents; a per-side replica figure would overstate them.
+
+## Two crossings listed, not mended
+
+The crossings run at commit ea60553 missed bank_covers_low at ff, 1.62 V, 85 C with res and cap high (250.4 ns against 250 ns) and output_common_mode at ff, 1.98 V, 85 C with res and cap low (11.4 mV against 10 mV). No attempt was made on either; their causes and what a repair would cost are in crossings/reasons.txt, which doc/crossings.md quotes beside each miss. Neither is a locked corner, so no sign-off row is open for them.
