@@ -14,12 +14,17 @@ schematics: xschem/nowra_bank.sch
 xschem/nowra_bank.sch: xschem/gen_bank.tcl
 	tclsh xschem/gen_bank.tcl > $@.tmp && mv $@.tmp $@
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/ctrl/nowra_ctrl.spice
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+# nowra_ctrl as SPICE of the kit's standard cells, for the integrate bench
+build/ctrl/nowra_ctrl.spice: rtl/nowra_ctrl.sv spice/nowra_ctrl.tcl
+	@mkdir -p build/ctrl
+	yosys -q -l build/ctrl/yosys.log -c spice/nowra_ctrl.tcl
 
 # the committed bank schematic must match its script
 check-schematics:
@@ -81,13 +86,6 @@ crossings: netlists layout
 clean:
 	rm -rf build
 
-# datasheet plots (needs matplotlib): runs integrate and loop_dm at tt
-RUN_TT = build/signoff/nowra.sim
-plots: netlists
-	signoff sim signoff/nowra.toml integrate --corner tt_1v80_27c
-	signoff sim signoff/nowra.toml loop_dm --corner tt_1v80_27c
-	for case in code0 code15 reset; do \
-	  tclsh doc/plots/loop_curve.tcl $(RUN_TT).loop_dm/spec/loop_dm/tt_1v80_27c dm $$case build/loop_$$case.txt || exit 1; \
-	done
-	python3 doc/plots/plots.py $(RUN_TT).integrate/spec/integrate/tt_1v80_27c/ramp_code6.dat \
-	  build/loop_code0.txt build/loop_code15.txt build/loop_reset.txt doc/plots
+# datasheet plots (needs matplotlib), from the last signoff run of signoff/nowra.toml
+plots:
+	python3 doc/plots/plots.py build/signoff/nowra/spec build/plots doc/plots

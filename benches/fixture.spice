@@ -59,3 +59,27 @@ lholdn holdn vgn 1g
 ccoupp inp vgp 1u
 ccoupn inn vgn 1u
 .ends nowra_openloop_hold
+
+* nowra_ctrl inputs, 1 ns edges: clk through 50 ohm, the static inputs through 1 kohm.
+* rst_n rises at tpor and reset_req falls at trelease. The clock rises at (k + 1/2)/fclk,
+* at least 45 ns clear of a trelease of 0.5, 1 or 1.5 us.
+.subckt nowra_ctrl_drive clk rst_n reset_req code_in3 code_in2 code_in1 code_in0
++ params: code=6 fclk=6.144meg tpor=50n trelease=1u
+
+vclk sclk 0 pulse(0 {vdd} {0.5/fclk} 1n 1n {0.5/fclk - 1n} {1/fclk})
+rclk sclk clk 50
+
+vrst_n srst_n 0 pwl(0 0 {tpor} 0 {tpor + 1n} {vdd})
+rrst_n srst_n rst_n 1k
+vreset_req sreset_req 0 pwl(0 {vdd} {trelease} {vdd} {trelease + 1n} 0)
+rreset_req sreset_req reset_req 1k
+
+vcode_in3 scode_in3 0 dc {vdd*floor(code/8)}
+vcode_in2 scode_in2 0 dc {vdd*(floor(code/4) - 2*floor(code/8))}
+vcode_in1 scode_in1 0 dc {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode_in0 scode_in0 0 dc {vdd*(code - 2*floor(code/2))}
+rcode_in3 scode_in3 code_in3 1k
+rcode_in2 scode_in2 code_in2 1k
+rcode_in1 scode_in1 code_in1 1k
+rcode_in0 scode_in0 code_in0 1k
+.ends nowra_ctrl_drive

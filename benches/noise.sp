@@ -19,5 +19,12 @@ noise v(outp, outn) vdiff lin 1 10k 10k
 setplot noise1
 let vn_10k_nv = inoise_spectrum*1e9
 echo "vn_10k_nv = $&vn_10k_nv"
+
+* density curve for the datasheet; a swept .noise also writes an integrated plot, which
+* needs inoise_total saved, and becomes the current plot
+save inoise_spectrum inoise_total
+noise v(outp, outn) vdiff dec 5 10 1meg
+setplot previous
+wrdata noise_density.dat inoise_spectrum
 .endc
 .end

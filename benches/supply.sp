@@ -34,5 +34,17 @@ let psrr_20k_db = psrr[0]
 let psrr_1m_db = psrr[2]
 echo "psrr_20k_db = $&psrr_20k_db"
 echo "psrr_1m_db = $&psrr_1m_db"
+
+* rejection curve for the datasheet, supply gain then input gain
+ac dec 5 1k 10meg
+let hsupcurve = (v(outp) - v(outn))/v(vdd)
+set supplycurve = $curplot
+alter @vsup[acmag] = 0
+alter @v.xdrive.vinp[acmag] = 0.5
+alter @v.xdrive.vinn[acmag] = 0.5
+ac dec 5 1k 10meg
+let hincurve = (v(outp) - v(outn))/(v(xdrive.sinp) - v(xdrive.sinn))
+let psrr_curve = db(abs(hincurve)/abs({$supplycurve}.hsupcurve))
+wrdata psrr_curve.dat psrr_curve
 .endc
 .end
