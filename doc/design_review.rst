@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the integrator was read by reviewers who had no part in it, working from the specification and the plan alone by hand calculation from the kit's model files. A second reading of the plan and the specification added cases 10 to 12. After the first landing the circuit was read again with its benches run at the corners and at the crossings of the specification's ranges, which added cases 13 to 22. Each finding below has its failing case, its severity, what was done, and the bench or run that covers it. Rows refer to the specification's rows by their names in the limits file.
+The plan of the integrator was read by reviewers who had no part in it, working from the specification and the plan alone by hand calculation from the kit's model files. A second reading of the plan and the specification added cases 10 to 12. After the first landing the circuit was read again with its benches run at the corners and at the crossings of the specification's ranges, which added cases 13 to 22, and the control logic and the model were read once built (cases 23 to 26). Each finding below has its failing case, its severity, what was done, and the bench or run that covers it. Rows refer to the specification's rows by their names in the limits file.
 
 .. list-table::
    :header-rows: 1
@@ -123,4 +123,27 @@ The plan of the integrator was read by reviewers who had no part in it, working 
      - The load resistors sit in the preamplifier's row (38 fF); 73 degrees at tt on the extracted core.
      - pm_cm_stage2 on the extracted core at every corner
 
-Not examined: overload recovery, the class-AB common-mode conductance under mismatch by calculation (the stability rows cover it at the corners), and the control logic's behaviour with rst_n.
+   * - 23
+     - rst_n released the synchroniser's set and the code flops' reset at once. With rst_n rising close to a clock edge and reset_req low, the code flops could go metastable while release_1 fell at the same edge, so the integrator would run with a mix of 6 and code_in that no later edge reloads.
+     - serious
+     - rst_n passes through one flop (rst_n_seen) before it lets go of the synchroniser and the code load, so the code flops hold their input at that edge. reset then falls on the third edge after rst_n rises.
+     - ctrl_bench (rst_n mid-ramp and release sequences); logic slacks (the release of rst_n is a timed recovery path)
+   * - 24
+     - An unknown reset_req or rst_n takes nowra_ctrl's clocked branch in simulation and reads as released: with reset_req going X at 772 ns, between the two release edges, reset fell off the clock. The model read an unknown code as code 0 and ramped at 191.5 ns with no message.
+     - moderate
+     - In simulation only, nowra_ctrl shows reset as unknown while its set input is unknown. The model flags an unknown code or reset once and holds its outputs at vss.
+     - ctrl_reset; the model's known-answer tests
+   * - 25
+     - The model's solver step was used exactly while its delay rounds to 1 ps, so a step of 0.0625 ns gave tau 0.8% long and 0.0015 ns 33% long. A code raised while running kept the bank voltage where the charge is shared.
+     - minor
+     - STEP_NS must be a whole number of picoseconds or the model stops at elaboration. A code change shares the charge of the plates that stay.
+     - model_agrees; the model's known-answer tests
+   * - 26
+     - The model ignores the input common mode and gives exactly zero during reset, where the transistors give about -0.12 times the input. rst_n moves code about a nanosecond before reset closes (0.6 to 2.0 ns against 0.9 to 2.7 ns in static timing of the routed block).
+     - minor
+     - Written in the datasheet; no change.
+     - none
+
+The control logic and the model were read in the same way once built, working through reset_req and rst_n in every order, glitches shorter than a clock and across an edge, code_in changing near the release edge, power-up with no clock, X at time 0, the model's sign, time constant, step, clamp recovery and reset, with Icarus runs of each case and 20,000 random input changes on three seeds. Every release in the random runs came on the second edge after reset_req fell. Row 23 was found while the logic's benches were written, and rows 24 to 26 by that reading.
+
+Not examined: overload recovery, the class-AB common-mode conductance under mismatch by calculation (the stability rows cover it at the corners), gate-level simulation of nowra_ctrl with delays, and metastability itself.

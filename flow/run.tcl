@@ -3,6 +3,7 @@
 # Works in $SIGNOFF_DIR, or build/flow when run by hand.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root flow figures.tcl]
 
 proc stop {message} {
     puts stderr "flow/run.tcl: $message"
@@ -72,9 +73,8 @@ if {![file exists $drc]} {
     stop "the detailed router left no $drc"
 }
 set channel [open $drc]
-set text [read $channel]
+set report [read $channel]
 close $channel
-set violations [regexp -all -line {^\s*violation type:} $text]
 set metrics [file join $work logs sky130hd nowra_ctrl base 5_2_route.json]
 if {![file exists $metrics]} {
     stop "the detailed router left no $metrics"
@@ -82,11 +82,8 @@ if {![file exists $metrics]} {
 set channel [open $metrics]
 set text [read $channel]
 close $channel
-if {![regexp {"detailedroute__route__drc_errors": *([0-9]+)} $text -> counted]} {
-    stop "$metrics gives no final violation count"
-}
-if {$counted != $violations} {
-    stop "the router counted $counted violations but $drc lists $violations"
+if {[catch {::nowra::flow::route_violations $report $text} violations]} {
+    stop "$violations ($drc, $metrics)"
 }
 
 # slacks, one Liberty corner at a time
@@ -105,14 +102,13 @@ foreach {corner lib} {slow ss_100C_1v60 fast ff_n40C_1v95} {
     set text [read $channel]
     close $channel
     foreach check {setup hold} {
-        if {![regexp -line "^nowra_slack $check (\\S+)\$" $text -> slack]
-            || ![string is double -strict $slack] || abs($slack) >= 1e20} {
-            stop "no finite $check slack at $corner in $sta_log"
+        if {[catch {::nowra::flow::slack $text $check} slack]} {
+            stop "$slack at $corner in $sta_log"
         }
         dict set figures ${check}_slack_${corner}_ns $slack
     }
-    if {[regexp -line {^Warning: There (is|are) [0-9]+ .*$} $text line]} {
-        stop "check_setup at $corner: $line; see $sta_log"
+    if {[catch {::nowra::flow::setup_clean $text} message]} {
+        stop "$message at $corner; see $sta_log"
     }
 }
 

@@ -67,7 +67,7 @@ What is not met or not built is listed in signoff/pending, which CI prints: the 
 
 ## Use
 
-The project needs these tools, all on the machine's PATH: `signoff`, the sign-off command (it judges every row; `signoff help`), ngspice, xschem, Magic, Netgen, KLayout, tclsh with tcllib, and make, with the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs these tools, all on the machine's PATH: `signoff`, the sign-off command (it judges every row; `signoff help`), ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iverilog and vvp), Yosys with its read_slang front end, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, tclsh with tcllib, and make, with the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Two commands do the whole job on a fresh machine, each building the netlists and the layout from source first:
 
@@ -83,16 +83,20 @@ make test         # bank schematic check, unit tests, then signoff run on both c
 | `make layout` | draws nowra_ota with Magic into build/layout/ and writes its LVS schematic and the bias subcircuit into build/lvs/ |
 | `make layout-plot` | the layout picture doc/plots/nowra_ota_layout.png (needs $PYTHON_EXE with the klayout module) |
 | `make crossings` | every bench at the eight crossing corners, outside CI, into doc/crossings.md (about 25 minutes) |
-| `make plots` | the datasheet plots (needs matplotlib) |
+| `make plots` | the datasheet plots from the last `signoff run signoff/nowra.toml` (needs matplotlib) |
+| `build/ctrl/nowra_ctrl.spice` | nowra_ctrl synthesised by Yosys to the kit's sky130_fd_sc_hd cells and written as SPICE (part of `make netlists`) |
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | xschem/ | the leaf schematics, drawn by hand and edited directly, with the reason for each size beside its device; nowra_bank.sch is typed out by xschem/gen_bank.tcl (`make schematics`) |
-| spice/ | nowra_ota and nowra_integrator (and nowra_integrator_open, with the loop pairs apart for the probes) |
+| spice/ | nowra_ota and nowra_integrator (and nowra_integrator_open, with the loop pairs apart for the probes), and nowra_ctrl.tcl, the Yosys script that writes nowra_ctrl as SPICE of the kit's cells |
 | layout/ | nowra_ota.tcl, the Magic script that places the kit's device generators and wires the core |
-| benches/ | one ngspice deck per bench, the shared fixture, Tian's probe and post script, the trim and drift command benches |
+| benches/ | one ngspice deck per bench, the shared fixture, Tian's probe and post script, the trim, drift and model command benches; benches/logic/ holds nowra_ctrl's Icarus testbench, its reset test and their runner |
+| model/ | the real-number model nowra_integrator.sv, its ramp testbench, the block decks of the model bench and their measurement code |
+| rtl/ | nowra_ctrl.sv, the control logic |
+| flow/ | the stock OpenROAD flow for nowra_ctrl: config.mk, the SDC and run.tcl, which prints the slacks and routing violations |
 | trim/ | the production trim procedure in Tcl |
 | tests/ | tcltest cases (`tclsh tests/all.tcl`), inputs in tests/cases/, the planted faults in tests/faults/ |
 | signoff/ | the two configurations, the locked limits copies and the pending list |

@@ -89,3 +89,19 @@ The mean of the two sides was checked against the real devices where they can be
 ## Two crossings listed, not mended
 
 The crossings run at commit ea60553 missed bank_covers_low at ff, 1.62 V, 85 C with res and cap high (250.4 ns against 250 ns) and output_common_mode at ff, 1.98 V, 85 C with res and cap low (11.4 mV against 10 mV). No attempt was made on either; their causes and what a repair would cost are in crossings/reasons.txt, which doc/crossings.md quotes beside each miss. Neither is a locked corner, so no sign-off row is open for them.
+
+## Control logic: code mixed at the rst_n release
+
+The first nowra_ctrl released the synchroniser's set and the code flops' reset straight from rst_n. With rst_n rising close to a clock edge and reset_req already low, the code flops could go metastable at that edge (their input is code_in, not 6) while release_1 fell at the same edge, after which code is never loaded again. rst_n now passes through one flop (rst_n_seen) before it lets go of both, so the code flops hold their input at that edge. reset falls on the third edge after rst_n rises and still on the second after reset_req falls. The bench ctrl_bench with the fixed RTL gave failures = 0; a copy with the first wiring is one of the mutants it catches (`tclsh benches/logic/run.tcl ctrl_tb` on scratch copies).
+
+## Unknown inputs read as known in the logic and the model
+
+Icarus runs of the review's cases showed an unknown reset_req taking nowra_ctrl's clocked branch (reset fell off the clock when reset_req went X between the two release edges), and the model reading an unknown code as code 0 (tau 191.5 ns in place of 254 ns, with no message). nowra_ctrl now shows reset as unknown in simulation while its set input is unknown, and the model flags an unknown code or reset once and holds its outputs at vss. The model's step is now checked to be whole picoseconds, because its delay rounds to the 1 ps precision (a step of 0.0625 ns had given tau 0.8% long), and a code change shares the charge of the plates that stay.
+
+## Noise bench sweep voided the run
+
+The density curve added to the noise bench for the datasheet swept .noise over frequency with only inoise_spectrum saved. A swept .noise also writes an integrated plot, which then had nothing to hold, and ngspice's error voided the run at tt (no figure). The bench saves inoise_total for the sweep and writes the density from the plot before the integrated one.
+
+## Supply aggressor below the simulator's own error
+
+The first supply-aggressor runs at the default reltol gave clocked-against-idle differences of a few microvolts, but two idle runs that differ only in their time step already differed by 5 to 17 uV. The bench now runs at reltol = 1e-4, where that difference is 0.55 uV at tt and 0.72 uV at ff_1v98_m20c. The tt figure (0.5 uV at the output) is therefore at the simulator's error, and only at ff is the effect (1.0 to 1.5 uV over the last five edges) about twice it. The cost is about five minutes a corner with 64 flip-flops beside the extracted core.
