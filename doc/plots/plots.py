@@ -8,6 +8,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import matplotlib.ticker
 
 CORNERS = ["tt_1v80_27c", "ss_1v62_85c", "ss_1v62_m20c", "ff_1v98_m20c", "ff_1v62_85c"]
 HERE = Path(__file__).resolve().parent
@@ -51,7 +52,7 @@ def ramp(spec, output):
     axis.plot([t * 1e6 for t in time], vdiff)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V(outp, outn) (V)")
-    axis.set_title("Reset release into +100 mV, code 6, tt_1v80_27c")
+    axis.set_title("nowra_ctrl releases reset into +100 mV, code 6, tt_1v80_27c")
     axis.grid(True, alpha=0.3)
     finish(figure, output)
 
@@ -87,10 +88,11 @@ def supply(spec, output):
     for run in runs:
         frequency, rejection = columns(run / "psrr_curve.dat")[:2]
         axis.semilogx(frequency, rejection, color="tab:blue", alpha=0.4, linewidth=0.9)
-    axis.axhline(50, color="tab:red", linewidth=0.8, linestyle="--")
+    axis.plot([20e3], [50], marker="v", color="tab:red", label="limit at 20 kHz")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("PSRR (dB)")
-    axis.set_title(f"Differential supply rejection, tt_1v80_27c, {len(runs)} mismatch samples")
+    axis.set_title(f"Supply rejection, tt_1v80_27c, {len(runs)} mismatch samples")
+    axis.legend(fontsize=8)
     axis.grid(True, which="both", alpha=0.3)
     finish(figure, output)
 
@@ -100,7 +102,10 @@ def noise(spec, output):
     for corner in CORNERS:
         frequency, density = columns(spec / "noise" / corner / "noise_density.dat")[:2]
         axis.loglog(frequency, [d * 1e9 for d in density], label=corner)
-    axis.axhline(40, color="tab:red", linewidth=0.8, linestyle="--")
+    axis.plot([10e3], [40], marker="v", color="tab:red", linestyle="none", label="limit at 10 kHz")
+    axis.set_yticks([20, 50, 100, 200, 500, 1000])
+    axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/rtHz)")
     axis.set_title("Input-referred differential noise, code 6")

@@ -104,4 +104,4 @@ The density curve added to the noise bench for the datasheet swept .noise over f
 
 ## Supply aggressor below the simulator's own error
 
-The first supply-aggressor runs at the default reltol gave clocked-against-idle differences of a few microvolts, but two idle runs that differ only in their time step already differed by 5 to 17 uV. The bench now runs at reltol = 1e-4, where that difference is 0.55 uV at tt and 0.72 uV at ff_1v98_m20c. The tt figure (0.5 uV at the output) is therefore at the simulator's error, and only at ff is the effect (1.0 to 1.5 uV over the last five edges) about twice it. The cost is about five minutes a corner with 64 flip-flops beside the extracted core.
+The first supply-aggressor runs at the default reltol gave clocked-against-idle differences of a few microvolts, but two idle runs that differ only in their time step already differed by 5 to 17 uV. The bench now runs at reltol = 1e-4, where that difference (development runs of benches/aggressor.sp with maximum time steps of 0.5 ns and 5 ns) is 0.55 uV at tt and 0.72 uV at ff_1v98_m20c. In the run `bash .ci/run` on a fresh clone of commit 4725b60 the output error was 0.52 uV at tt, which is at the simulator's error, and 1.46 uV at ff_1v98_m20c, about twice it. The cost is about five minutes a corner with 64 flip-flops beside the extracted core, and the whole CI run took 23 minutes.
