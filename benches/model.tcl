@@ -61,16 +61,7 @@ proc ::nowra::bench::block {name substitutions} {
 
     set ::env(SPICE_USERINIT_DIR) $folder
     program [file join $folder model_$name.out] ngspice -b $deck -o $log
-
-    # Exit status 0 does not prove a clean run, so the log is read as well.
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach pattern {{^\s*error\M.*$} {^.*timestep too small.*$} {^.*aborted.*$}} {
-        if {[regexp -line -nocase $pattern $text line]} {
-            ::nowra::trim::Fail "ngspice reported '[string trim $line]' on $deck"
-        }
-    }
+    check_log $deck $log
 }
 
 # Output file of a block, deleted before its run so no old result is read.

@@ -145,7 +145,12 @@ proc ::nowra::bench::ramp {header tag code step} {
         ::nowra::trim::Fail "cannot run ngspice: $message"
     }
 
-    # Exit status 0 does not prove a clean run, so the log is read as well.
+    check_log $deck $log
+    return [whole_transient $wave]
+}
+
+# Exit status 0 does not prove a clean ngspice run, so the log is read as well.
+proc ::nowra::bench::check_log {deck log} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
@@ -154,8 +159,6 @@ proc ::nowra::bench::ramp {header tag code step} {
             ::nowra::trim::Fail "ngspice reported '[string trim $line]' on $deck"
         }
     }
-
-    return [whole_transient $wave]
 }
 
 proc ::nowra::bench::nanoseconds {seconds} {
