@@ -6,7 +6,8 @@ nowra-integrator openloop bench: op-amp differential gain at 1 Hz and tail headr
 vsup vdd 0 {vdd}
 xdrive ibias inp inn code3 code2 code1 code0 reset nowra_drive acd=1
 xbias vdd 0 ibias vbp vbpc vbn vbnc vref1 vcm nowra_bias
-xota vdd 0 vgp vgn x1p x1n x1p x1n outp outn outp outn vbp vbpc vbn vbnc vref1 vcm nowra_ota
+xota vdd 0 vgp vgn x1p x1n x1p x1n outp outn outp outn vbp vbpc vbn vbnc vref1 vcm
++ 0 0 vdd vdd nowra_ota
 xhold inp inn outp outn vgp vgn nowra_openloop_hold
 xload outp outn 0 nowra_load
 

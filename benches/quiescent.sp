@@ -7,45 +7,51 @@ xdrive ibias inp inn code3 code2 code1 code0 reset nowra_drive code=6 vid=0 tres
 * the macro's four blocks at the top level, as in nowra_integrator, because signoff maps
 * probes into an extracted cell only there
 xbias vdd 0 ibias vbp vbpc vbn vbnc vref1 vcm nowra_bias
-xota vdd 0 vgp vgn x1p x1n x1p x1n outp outn outp outn vbp vbpc vbn vbnc vref1 vcm nowra_ota
+xota vdd 0 vgp vgn x1p x1n x1p x1n outp outn outp outn vbp vbpc vbn vbnc vref1 vcm
++ vssop vsson vddip vddin nowra_ota
 xrin inp inn vgp vgn 0 nowra_rin
 xbank vgp vgn outp outn code3 code2 code1 code0 reset vdd 0 nowra_bank
 xload outp outn 0 nowra_load
 
-* Replicas of the output NMOS and the injection PMOS, on copies of the cell's own nets,
-* because the devices of a drawn and extracted cell have no names to probe. In a mismatch
-* sample x1p and x1n part by what the loop needs to balance the real output devices,
-* while each replica draws its own threshold, so the figures take the mean of the two
-* sides, which follows the x1 common mode that the first-stage loop holds.
-ex1p rx1p 0 x1p 0 1
-ex1n rx1n 0 x1n 0 1
-eoutp routp 0 outp 0 1
-eoutn routn 0 outn 0 1
-ecm2 rcm2 0 xota.cm2 0 1
-xnp routp rx1p 0 0 sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 nf=12
-xnn routn rx1n 0 0 sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 nf=12
-xip routp rcm2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2
-xin routn rcm2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2
+* the real output NMOS and injection PMOS currents, through their own source ports
+voutp vssop 0 dc 0
+voutn vsson 0 dc 0
+vinjp vdd vddip dc 0
+vinjn vdd vddin dc 0
 
 .control
-save outp outn vdd @m.xnp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xnn.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xip.msky130_fd_pr__pfet_01v8_lvt[id] @m.xin.msky130_fd_pr__pfet_01v8_lvt[id]
-op
+save outp outn vdd x1p x1n vref1 vcm i(voutp) i(voutn) i(vinjp) i(vinjn)
+tran 20n 21u
 
-* design value of the output-stage current: 150 uA, three times the vref1 replica
-let ioutp = @m.xnp.msky130_fd_pr__nfet_01v8_lvt[id]
-let ioutn = @m.xnn.msky130_fd_pr__nfet_01v8_lvt[id]
-let iinjp = @m.xip.msky130_fd_pr__pfet_01v8_lvt[id]
-let iinjn = @m.xin.msky130_fd_pr__pfet_01v8_lvt[id]
-let iout_ua = 1e6*(ioutp + ioutn)/2
-echo "iout_ua = $&iout_ua"
-let iout_error_pct = 100*abs(iout_ua/150 - 1)
+* mean over the last microsecond, 150 uA design value per side
+meas tran ioutp avg i(voutp) from=20u to=21u
+meas tran ioutn avg i(voutn) from=20u to=21u
+meas tran iinjp avg i(vinjp) from=20u to=21u
+meas tran iinjn avg i(vinjn) from=20u to=21u
+let cmdev = (v(outp) + v(outn))/2 - v(vdd)/2
+meas tran cm avg cmdev from=20u to=21u
+
+let x1cmdev = (v(x1p) + v(x1n))/2 - v(vref1)
+let x1dmdev = v(x1p) - v(x1n)
+let vcmdev = v(vcm) - v(vdd)/2
+meas tran x1cm avg x1cmdev from=20u to=21u
+meas tran x1dm avg x1dmdev from=20u to=21u
+meas tran vref1_v avg v(vref1) from=20u to=21u
+meas tran vcm_v avg vcmdev from=20u to=21u
+let x1cm_mv = 1000*x1cm
+let x1dm_mv = 1000*x1dm
+let vcm_mv = 1000*vcm_v
+echo "x1 common mode $&x1cm_mv mV from vref1 ($&vref1_v V), x1 differential $&x1dm_mv mV, vcm $&vcm_mv mV from vdd/2"
+let ioutp_ua = 1e6*ioutp
+let ioutn_ua = 1e6*ioutn
+let iinjp_ua = 1e6*iinjp
+let iinjn_ua = 1e6*iinjn
+echo "output NMOS $&ioutp_ua uA (p), $&ioutn_ua uA (n); injection $&iinjp_ua uA (p), $&iinjn_ua uA (n)"
+let iout_error_pct = 100*max(abs(ioutp/150e-6 - 1), abs(ioutn/150e-6 - 1))
 echo "iout_error_pct = $&iout_error_pct"
-let inject_pct = 100*(iinjp + iinjn)/(ioutp + ioutn)
+let inject_pct = 100*max(iinjp/ioutp, iinjn/ioutn)
 echo "inject_pct = $&inject_pct"
-
-* output common mode against vdd/2
-let cm_error_mv = 1000*abs((v(outp) + v(outn))/2 - v(vdd)/2)
+let cm_error_mv = 1000*abs(cm)
 echo "cm_error_mv = $&cm_error_mv"
 .endc
 .end

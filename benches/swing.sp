@@ -7,7 +7,8 @@ xdrive ibias inp inn code3 code2 code1 code0 reset nowra_drive acd=1
 * open loop as in the openloop bench; the shift sources in the hold paths set V(outp,outn)
 * to vshiftp - vshiftn while the inputs stay at the output common mode
 xbias vdd 0 ibias vbp vbpc vbn vbnc vref1 vcm nowra_bias
-xota vdd 0 vgp vgn x1p x1n x1p x1n outp outn outp outn vbp vbpc vbn vbnc vref1 vcm nowra_ota
+xota vdd 0 vgp vgn x1p x1n x1p x1n outp outn outp outn vbp vbpc vbn vbnc vref1 vcm
++ 0 0 vdd vdd nowra_ota
 xhold inp inn outp outn vgp vgn nowra_openloop_hold
 xload outp outn 0 nowra_load
 

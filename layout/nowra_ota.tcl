@@ -9,32 +9,32 @@ set leaves(nowra_stage1) {
         M1  pfet_01v8_lvt 800  1   80 {tail vbp vdd vdd}
         M2  pfet_01v8_lvt 500  0.5 50 {fn vgp tail tail}
         M3  pfet_01v8_lvt 500  0.5 50 {fp vgn tail tail}
-        M4  nfet_01v8     58.4 8   8  {fp vbn vss vss}
-        M5  nfet_01v8     58.4 8   8  {fn vbn vss vss}
-        M6  nfet_01v8_lvt 29.2 4   4  {fp cm1 vss vss}
-        M7  nfet_01v8_lvt 29.2 4   4  {fn cm1 vss vss}
+        M4  nfet_01v8     80   5.5 8  {fp vbn vss vss}
+        M5  nfet_01v8     80   5.5 8  {fn vbn vss vss}
+        M6  nfet_01v8_lvt 42.6 3   4  {fp cm1 vss vss}
+        M7  nfet_01v8_lvt 42.6 3   4  {fn cm1 vss vss}
         M8  nfet_01v8_lvt 40   0.5 4  {x1p vbnc fp vss}
         M9  nfet_01v8_lvt 40   0.5 4  {x1n vbnc fn vss}
         M10 pfet_01v8_lvt 400  1   40 {pp vbp vdd vdd}
         M11 pfet_01v8_lvt 400  1   40 {pn vbp vdd vdd}
-        M12 pfet_01v8_lvt 80   0.5 8  {x1p vbpc pp vdd}
-        M13 pfet_01v8_lvt 80   0.5 8  {x1n vbpc pn vdd}
+        M12 pfet_01v8_lvt 160  1   16 {x1p vbpc pp pp}
+        M13 pfet_01v8_lvt 160  1   16 {x1n vbpc pn pn}
     }
 }
 
 set leaves(nowra_stage2) {
-    ports {vdd vss x1p x1n outp outn cm2 vbp}
+    ports {vdd vss x1p x1n outp outn cm2 vbp vsso_p vsso_n vddi_p vddi_n}
     devices {
-        M1  nfet_01v8_lvt 60   0.5 12 {outp x1p vss vss}
-        M2  nfet_01v8_lvt 60   0.5 12 {outn x1n vss vss}
-        M3  nfet_01v8_lvt 12   0.5 2  {dp x1n vss vss}
-        M4  nfet_01v8_lvt 12   0.5 2  {dn x1p vss vss}
-        M5  pfet_01v8_lvt 32   0.75 8  {dp dp vdd vdd}
-        M6  pfet_01v8_lvt 32   0.75 8  {dn dn vdd vdd}
-        M7  pfet_01v8_lvt 136  0.75 34 {outp dp vdd vdd}
-        M8  pfet_01v8_lvt 136  0.75 34 {outn dn vdd vdd}
-        M9  pfet_01v8_lvt 8    0.5 2  {outp cm2 vdd vdd}
-        M10 pfet_01v8_lvt 8    0.5 2  {outn cm2 vdd vdd}
+        M1  nfet_01v8_lvt 30   1   6  {outp x1p vsso_p vss}
+        M2  nfet_01v8_lvt 30   1   6  {outn x1n vsso_n vss}
+        M3  nfet_01v8_lvt 15   1   3  {dp x1n vss vss}
+        M4  nfet_01v8_lvt 15   1   3  {dn x1p vss vss}
+        M5  pfet_01v8_lvt 108  1   27 {dp dp vdd vdd}
+        M6  pfet_01v8_lvt 108  1   27 {dn dn vdd vdd}
+        M7  pfet_01v8_lvt 208  1   52 {outp dp vdd vdd}
+        M8  pfet_01v8_lvt 208  1   52 {outn dn vdd vdd}
+        M9  pfet_01v8_lvt 8    0.5 2  {outp cm2 vddi_p vdd}
+        M10 pfet_01v8_lvt 8    0.5 2  {outn cm2 vddi_n vdd}
         M11 pfet_01v8_lvt 50   1   5  {kb vbp vdd vdd}
         M12 nfet_01v8     4    1   1  {kb kb vss vss}
         M13 nfet_01v8     6    1   1  {outp kb vss vss}
@@ -61,9 +61,9 @@ set leaves(nowra_cmfb1) {
         M4  pfet_01v8_lvt 160  1   16 {cm1 vref1 ta ta}
         M5  pfet_01v8_lvt 160  1   16 {dx s1n tb tb}
         M6  pfet_01v8_lvt 160  1   16 {cm1 vref1 tb tb}
-        M7  nfet_01v8_lvt 29.2 4   4  {a7 cm1 vss vss}
+        M7  nfet_01v8_lvt 44   3   4  {a7 cm1 vss vss}
         M7c nfet_01v8_lvt 40   0.5 4  {cm1 vbnc a7 vss}
-        M8  nfet_01v8_lvt 29.2 4   4  {a8 dx vss vss}
+        M8  nfet_01v8_lvt 44   3   4  {a8 dx vss vss}
         M8c nfet_01v8_lvt 40   0.5 4  {dx vbnc a8 vss}
     }
 }
@@ -79,10 +79,10 @@ set leaves(nowra_cmfb2) {
         M2  nfet_01v8     4    1   1  {nb nb vss vss}
         M3  nfet_01v8     12   1   3  {tail nb vss vss}
         M8  nfet_01v8     8    1   2  {ptail nb vss vss}
-        M9  nfet_01v8_lvt 40   0.5 4  {pa sense ptail vss}
-        M10 nfet_01v8_lvt 40   0.5 4  {pb vcm ptail vss}
-        R3  res_high_po_0p69 0.69 120 8 {vdd pa vss}
-        R4  res_high_po_0p69 0.69 120 8 {vdd pb vss}
+        M9  nfet_01v8_lvt 40   1   4  {pa sense ptail vss}
+        M10 nfet_01v8_lvt 40   1   4  {pb vcm ptail vss}
+        R3  res_high_po_0p69 0.69 150 8 {vdd pa vss}
+        R4  res_high_po_0p69 0.69 150 8 {vdd pb vss}
         M4  nfet_01v8_lvt 20   0.5 2  {da pb tail vss}
         M5  nfet_01v8_lvt 20   0.5 2  {cm2 pa tail vss}
         M6  pfet_01v8_lvt 8    0.5 2  {da da vdd vdd}

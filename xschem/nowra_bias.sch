@@ -25,38 +25,39 @@ stage-1 sink density
 and length} -785 260 0 0 0.25 0.25 {}
 T {wire load} -620 -60 0 0 0.25 0.25 {}
 T {0.2 uA/um, the density
-of every vbp source, 200 um2
+of every vbp source, 800 um2
 since its threshold moves
 every vbp current} -400 -510 0 0 0.25 0.25 {}
 T {cascode as M1c} -400 120 0 0 0.25 0.25 {}
-T {four copies of M1, 40 uA,
+T {16 copies of M1, 160 uA,
 so the vbp reference matches well} -400 270 0 0 0.25 0.25 {}
-T {copy of M3, so cascoded
-vbp sources sit at the
-Vsd of M3} -20 -500 0 0 0.25 0.25 {}
+T {half the vbp density, so
+vbpc sits about 20 mV higher
+for M7 at ss -20 C} -20 -500 0 0 0.25 0.25 {}
 T {stage-1 PMOS cascode
-density, 1 uA/um, body
-on vdd as theirs} -20 -360 0 0 0.25 0.25 {}
+density, 0.5 uA/um, well
+on the source as theirs} -20 -360 0 0 0.25 0.25 {}
 T {wire load} -240 -280 0 0 0.25 0.25 {}
-T {copy of M1 without a cascode,
-so vbpc and vbnc need only vbn
-and the bias starts by itself} 0 250 0 0 0.25 0.25 {}
-T {10 uA from the M3r diode, since
-vbp itself needs vbnc} 380 -500 0 0 0.25 0.25 {}
-T {cascode, so M4
-matches M3} 380 -350 0 0 0.25 0.25 {}
-T {0.38 V at 10 uA sets
-the sink Vds above
-its Vdsat} 380 100 0 0 0.25 0.25 {}
+T {half a copy of M1, without a cascode,
+so vbpc and vbnc need only vbn and
+the bias starts by itself. 5 uA keeps
+its Vdsat under vbpc at ss -20 C} 0 250 0 0 0.25 0.25 {}
+T {10 uA from the M3r diode at
+twice its width, since vbp
+itself needs vbnc} 380 -500 0 0 0.25 0.25 {}
+T {0.41 V at 10.7 uA. The cascodes'
+body effect takes about 50 mV of it,
+so the sinks' drains sit near 0.36 V} 380 100 0 0 0.25 0.25 {}
 T {stage-1 cascode
 density, 2 uA/um} 400 270 0 0 0.25 0.25 {}
 T {wire load} 120 360 0 0 0.25 0.25 {}
-T {50 uA from vbp} 780 -490 0 0 0.25 0.25 {}
-T {cascode, so M8
-matches M3} 780 -350 0 0 0.25 0.25 {}
-T {1/3 of the output NMOS
-with its 5 um fingers,
-10 um2 against
+T {100 uA from vbp} 780 -490 0 0 0.25 0.25 {}
+T {cascode at the stage-1
+cascode density, well on
+the source, so M8 matches M3} 780 -350 0 0 0.25 0.25 {}
+T {2/3 of the output NMOS
+at L=1 and 5 um fingers,
+20 um2 against
 threshold mismatch} 780 200 0 0 0.25 0.25 {}
 T {about 90 kohm,
 10 uA in the divider} 1040 -120 0 0 0.25 0.25 {}
@@ -114,11 +115,13 @@ N -140 -440 -140 -380 {lab=pbc}
 N -260 -380 -140 -380 {lab=pbc}
 N -140 -380 -80 -380 {lab=pbc}
 N -80 -410 -80 -380 {lab=pbc}
-N -80 -380 -80 -330 {lab=pbc}
+N -80 -380 -80 -350 {lab=pbc}
+N -80 -350 -80 -330 {lab=pbc}
 N -260 -380 -260 -350 {lab=pbc}
 N -260 -290 -260 440 {lab=vss}
-N -80 -300 -60 -300 {lab=vdd}
-N -60 -300 -60 -440 {lab=vdd}
+N -80 -300 -60 -300 {lab=pbc}
+N -60 -300 -60 -350 {lab=pbc}
+N -60 -350 -80 -350 {lab=pbc}
 N -120 -300 -140 -300 {lab=vbpc}
 N -140 -300 -140 -240 {lab=vbpc}
 N -140 -240 -80 -240 {lab=vbpc}
@@ -126,10 +129,7 @@ N -80 -270 -80 -240 {lab=vbpc}
 N -80 -240 -80 -180 {lab=vbpc}
 N -80 -180 -80 270 {lab=vbpc}
 N -80 -180 120 -180 {lab=vbpc}
-N 120 -180 240 -180 {lab=vbpc}
 N 120 -180 120 -120 {lab=vbpc}
-N 240 -180 240 -300 {lab=vbpc}
-N 240 -300 280 -300 {lab=vbpc}
 N -120 300 -140 300 {lab=vbn}
 N -80 330 -80 440 {lab=vss}
 N -80 300 -60 300 {lab=vss}
@@ -138,10 +138,7 @@ N 320 -560 320 -470 {lab=vdd}
 N 320 -440 340 -440 {lab=vdd}
 N 340 -440 340 -560 {lab=vdd}
 N 280 -440 240 -440 {lab=pbc}
-N 320 -410 320 -330 {lab=a4}
-N 320 -300 340 -300 {lab=vdd}
-N 340 -300 340 -440 {lab=vdd}
-N 320 -270 320 -180 {lab=vbnc}
+N 320 -410 320 -180 {lab=vbnc}
 N 320 -180 320 130 {lab=vbnc}
 N 320 -180 420 -180 {lab=vbnc}
 N 340 160 340 300 {lab=vss}
@@ -160,9 +157,11 @@ N 720 -560 720 -470 {lab=vdd}
 N 720 -440 740 -440 {lab=vdd}
 N 740 -440 740 -560 {lab=vdd}
 N 680 -440 640 -440 {lab=vbp}
-N 720 -410 720 -330 {lab=a8}
-N 720 -300 740 -300 {lab=vdd}
-N 740 -300 740 -440 {lab=vdd}
+N 720 -410 720 -370 {lab=a8}
+N 720 -370 720 -330 {lab=a8}
+N 720 -300 740 -300 {lab=a8}
+N 740 -300 740 -370 {lab=a8}
+N 740 -370 720 -370 {lab=a8}
 N 680 -300 640 -300 {lab=vbpc}
 N 720 -270 720 -180 {lab=vref1}
 N 720 -180 720 240 {lab=vref1}
@@ -206,12 +205,11 @@ C {devices/lab_pin.sym} 640 -300 0 0 {name=l9 sig_type=std_logic lab=vbpc}
 C {devices/lab_wire.sym} -880 230 1 0 {name=l10 sig_type=std_logic lab=a1}
 C {devices/lab_wire.sym} -480 230 1 0 {name=l11 sig_type=std_logic lab=a2}
 C {devices/lab_wire.sym} -200 -380 0 0 {name=l12 sig_type=std_logic lab=pbc}
-C {devices/lab_wire.sym} 320 -370 1 0 {name=l14 sig_type=std_logic lab=a4}
 C {devices/lab_wire.sym} 230 240 0 0 {name=l15 sig_type=std_logic lab=nbc}
 C {devices/lab_wire.sym} 720 -370 1 0 {name=l16 sig_type=std_logic lab=a8}
 C {sky130_fd_pr/nfet_01v8.sym} -900 300 0 0 {name=XM1
-W=7.3
-L=8
+W=10
+L=5.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -255,9 +253,9 @@ MF=1
 spiceprefix=""}
 C {devices/capa.sym} -1180 370 0 0 {name=Cw2 m=1 value=20f}
 C {sky130_fd_pr/nfet_01v8.sym} -500 300 0 0 {name=XM2
-W=29.2
-L=8
-nf=4
+W=160
+L=5.5
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -271,9 +269,9 @@ sd=0
 model=nfet_01v8
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 160 0 0 {name=XM2c
-W=20
+W=80
 L=0.5
-nf=4
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -287,9 +285,9 @@ sd=0
 model=nfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -440 0 0 {name=XM3
-W=200
+W=800
 L=1
-nf=20
+nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -322,7 +320,7 @@ spiceprefix=""}
 C {devices/capa.sym} -260 -320 0 0 {name=Cw4 m=1 value=5f}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -300 0 0 {name=XM6
 W=10
-L=0.5
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -337,8 +335,8 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8.sym} -100 300 0 0 {name=XM7
-W=7.3
-L=8
+W=5
+L=5.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -353,25 +351,9 @@ sd=0
 model=nfet_01v8
 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -440 0 0 {name=XM4
-W=50
+W=100
 L=1
-nf=5
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0
-sb=0
-sd=0
-model=pfet_01v8_lvt
-spiceprefix=""}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=XM4c
-W=10
-L=0.5
-nf=1
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -408,9 +390,9 @@ model=nfet_01v8_lvt
 spiceprefix=""}
 C {devices/capa.sym} 200 300 0 0 {name=Cw3 m=1 value=5f}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -440 0 0 {name=XM8
-W=250
+W=500
 L=1
-nf=10
+nf=50
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -424,9 +406,9 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -300 0 0 {name=XM8c
-W=50
-L=0.5
-nf=10
+W=200
+L=1
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -441,7 +423,7 @@ model=pfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 300 0 0 {name=XM9
 W=20
-L=0.5
+L=1
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

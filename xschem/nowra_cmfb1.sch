@@ -10,15 +10,15 @@ T {80 uA at the
 vbp density} -560 -350 0 0 0.25 0.25 {}
 T {matches M1} 440 -350 0 0 0.25 0.25 {}
 T {160 um2 for a 0.9 mV
-threshold sigma, weak
-inversion} -760 -90 0 0 0.25 0.25 {}
+threshold sigma, gm/Id
+near 14} -760 -90 0 0 0.25 0.25 {}
 T {matches M3} -410 -90 0 0 0.25 0.25 {}
 T {matches M3} 220 -90 0 0 0.25 0.25 {}
 T {matches M3} 520 -90 0 0 0.25 0.25 {}
 T {holds M7 at the sinks' Vds} 60 70 0 0 0.25 0.25 {}
-T {80 uA, mirrors 1:1 to each
-cm1 sink, so its gm keeps
-the cm1 pole high} 110 150 0 0 0.25 0.25 {}
+T {80 uA, mirrors about 1:1
+to each cm1 sink. W/L 14.7
+lowers cm1 for the pairs' Vsd} 110 150 0 0 0.25 0.25 {}
 T {matches M7c} 220 350 0 0 0.25 0.25 {}
 T {balances M7} 110 470 0 0 0.25 0.25 {}
 N -800 -400 380 -400 {lab=vdd}
@@ -200,8 +200,8 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -20 160 0 0 {name=XM7
-W=29.2
-L=4
+W=44
+L=3
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -232,8 +232,8 @@ sd=0
 model=nfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -20 480 0 0 {name=XM8
-W=29.2
-L=4
+W=44
+L=3
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -9,10 +9,10 @@ T {nowra_cmfb2: output level sense, preamplifier and steering error amplifier} -
 T {R1: about 200 kohm, light load on the output
 C1: 0.2 pF bypass keeps the sense fast} -1080 -290 0 0 0.25 0.25 {}
 T {matches R1 and C1} -1080 230 0 0 0.25 0.25 {}
-T {weak inversion, 20 um2
-against offset} -660 40 0 0 0.25 0.25 {}
+T {weak inversion (gm/Id 22),
+40 um2 against offset} -660 40 0 0 0.25 0.25 {}
 T {matches M9} -60 40 0 0 0.25 0.25 {}
-T {about 56 kohm, 0.56 V drop,
+T {about 70 kohm, 0.78 V drop,
 still room for the steering
 pair at 1.62 V} -440 -350 0 0 0.25 0.25 {}
 T {matches R3} -40 -290 0 0 0.25 0.25 {}
@@ -20,11 +20,11 @@ T {20 uA} -220 190 0 0 0.25 0.25 {}
 T {pb rises with the output level} 360 -20 0 0 0.25 0.25 {}
 T {matches M4} 760 -20 0 0 0.25 0.25 {}
 T {balances M7} 360 -330 0 0 0.25 0.25 {}
-T {15 uA, mirrors 1:1 to
-each injection PMOS} 770 -330 0 0 0.25 0.25 {}
-T {30 uA, so at most
-30 uA of injection} 560 220 0 0 0.25 0.25 {}
-T {10 uA at the
+T {about 15 uA, mirrors 1:1
+to each injection PMOS} 770 -330 0 0 0.25 0.25 {}
+T {33 uA, so at most
+about 33 uA of injection} 560 220 0 0 0.25 0.25 {}
+T {11 uA at the
 vbp density} 1040 -210 0 0 0.25 0.25 {}
 T {tail reference} 1060 190 0 0 0.25 0.25 {}
 N -1100 -400 980 -400 {lab=vdd}
@@ -222,7 +222,7 @@ model=nfet_01v8
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 0 0 0 {name=XM9
 W=40
-L=0.5
+L=1
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -238,7 +238,7 @@ model=nfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 0 0 1 {name=XM10
 W=40
-L=0.5
+L=1
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -254,13 +254,13 @@ model=nfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/res_high_po.sym} -480 -200 2 1 {name=XR3
 W=0.69
-L=120
+L=150
 model=res_high_po
 spiceprefix=""
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} -120 -200 2 0 {name=XR4
 W=0.69
-L=120
+L=150
 model=res_high_po
 spiceprefix=""
 mult=1}

@@ -8,22 +8,23 @@ E {}
 T {nowra_stage1: folded cascode with a PMOS input pair} -1000 -680 0 0 0.6 0.6 {}
 T {160 uA at 0.2 uA/um, low Vdsat
 for headroom at ss, L=1 against CLM} 130 -470 0 0 0.25 0.25 {}
-T {weak inversion, 250 um2
-for flicker, well on
+T {moderate inversion (gm/Id 16),
+250 um2 for flicker, well on
 the source} -420 -230 0 0 0.25 0.25 {}
 T {matches M2} 260 -230 0 0 0.25 0.25 {}
 T {80 uA at the
 vbp density} -570 -460 0 0 0.25 0.25 {}
-T {1 uA/um, as the
-vbpc diode} -570 -340 0 0 0.25 0.25 {}
+T {0.5 uA/um at L=1, well on
+the source as the vbpc diode} -570 -340 0 0 0.25 0.25 {}
 T {80 uA at 2 uA/um,
 as the vbnc diode} -570 -60 0 0 0.25 0.25 {}
-T {80 uA, 467 um2, and L=8
-lowers its gm, so its flicker
-stays near the pair's} -980 140 0 0 0.25 0.25 {}
-T {80 uA, half the sink under
-cm1 for loop transconductance,
-LVT so cm1 stays low at 85 C} -420 120 0 0 0.25 0.25 {}
+T {80 uA, 440 um2. W/L 14.5 keeps
+50 mV over Vdsat at ff 85 C,
+L=5.5 keeps its flicker near the pair's} -980 140 0 0 0.25 0.25 {}
+T {80 uA, half the sink under cm1.
+W/L 14 keeps cm1 low for the
+cmfb1 pairs at ff 85 C, and 42.6 um
+centres x1 on vref1 over the corners} -420 120 0 0 0.25 0.25 {}
 T {matches M10} 820 -460 0 0 0.25 0.25 {}
 T {matches M12} 820 -340 0 0 0.25 0.25 {}
 T {matches M8} 820 -80 0 0 0.25 0.25 {}
@@ -35,10 +36,12 @@ N -1000 -420 -720 -420 {lab=vbp}
 N -680 -520 -680 -450 {lab=vdd}
 N -680 -420 -660 -420 {lab=vdd}
 N -660 -420 -660 -520 {lab=vdd}
-N -680 -390 -680 -330 {lab=pn}
+N -680 -390 -680 -360 {lab=pn}
+N -680 -360 -680 -330 {lab=pn}
 N -1000 -300 -720 -300 {lab=vbpc}
-N -680 -300 -660 -300 {lab=vdd}
-N -660 -300 -660 -420 {lab=vdd}
+N -680 -300 -660 -300 {lab=pn}
+N -660 -300 -660 -360 {lab=pn}
+N -660 -360 -680 -360 {lab=pn}
 N -680 -270 -680 -200 {lab=x1n}
 N -680 -200 -680 -130 {lab=x1n}
 N -1000 -200 -680 -200 {lab=x1n}
@@ -82,9 +85,11 @@ N 680 -520 680 -450 {lab=vdd}
 N 680 -420 660 -420 {lab=vdd}
 N 660 -420 660 -520 {lab=vdd}
 N 720 -420 760 -420 {lab=vbp}
-N 680 -390 680 -330 {lab=pp}
-N 680 -300 660 -300 {lab=vdd}
-N 660 -300 660 -420 {lab=vdd}
+N 680 -390 680 -360 {lab=pp}
+N 680 -360 680 -330 {lab=pp}
+N 680 -300 660 -300 {lab=pp}
+N 660 -300 660 -360 {lab=pp}
+N 660 -360 680 -360 {lab=pp}
 N 720 -300 760 -300 {lab=vbpc}
 N 680 -270 680 -200 {lab=x1p}
 N 680 -200 680 -130 {lab=x1p}
@@ -175,8 +180,8 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8.sym} 700 240 0 1 {name=XM4
-W=58.4
-L=8
+W=80
+L=5.5
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -191,8 +196,8 @@ sd=0
 model=nfet_01v8
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8.sym} -700 240 0 0 {name=XM5
-W=58.4
-L=8
+W=80
+L=5.5
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -207,8 +212,8 @@ sd=0
 model=nfet_01v8
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 240 0 0 {name=XM6
-W=29.2
-L=4
+W=42.6
+L=3
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -223,8 +228,8 @@ sd=0
 model=nfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -460 240 0 1 {name=XM7
-W=29.2
-L=4
+W=42.6
+L=3
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -303,9 +308,9 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -300 0 1 {name=XM12
-W=80
-L=0.5
-nf=8
+W=160
+L=1
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -319,9 +324,9 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -300 0 0 {name=XM13
-W=80
-L=0.5
-nf=8
+W=160
+L=1
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

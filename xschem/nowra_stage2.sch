@@ -12,25 +12,25 @@ sets GBW, four units of 23.5 um as
 the MIM generator stops at 30 um} -2200 60 0 0 0.25 0.25 {}
 T {R1: about 500 ohm, zero
 near the output pole} -2200 190 0 0 0.25 0.25 {}
-T {about 15 uA nominal, 30 uA
-(20% of the stage) at most} -1470 -330 0 0 0.25 0.25 {}
-T {4.25 times M5, 4 um fingers,
-W/L of 181 for the 2 Vpp swing
-at 1.62 V} -1060 -355 0 0 0.25 0.25 {}
+T {8 to 20 uA over the corners,
+20% of the stage at most} -1470 -330 0 0 0.25 0.25 {}
+T {1.93 times M5, 4 um fingers,
+L=1 halves the CLM spread of
+the mirror ratio over supply} -1060 -355 0 0 0.25 0.25 {}
 T {mirror diode, 4 um fingers
-like M7, L=0.75 narrows the
-CLM spread of the mirror ratio} -560 -340 0 0 0.25 0.25 {}
-T {10 uA at the
+and L=1 like M7} -560 -340 0 0 0.25 0.25 {}
+T {11 uA at the
 vbp density} 40 -340 0 0 0.25 0.25 {}
-T {150 uA, three times the
-vref1 replica, wide for a
-low Vdsat at full swing} -1090 410 0 0 0.25 0.25 {}
-T {15 uA, half the
-largest injection,
-it centres the
-injection range} -770 240 0 0 0.25 0.25 {}
-T {1/5 of M1, 30 uA, driven
-from the opposite x1} -560 410 0 0 0.25 0.25 {}
+T {150 uA, 1.5 times the vref1
+replica. L=1 and W/L 30 hold
+gm/Id near 10, so a mV of
+x1 error moves it only 1%} -1090 410 0 0 0.25 0.25 {}
+T {17.6 uA keeper, which
+sets where the injection
+range sits} -770 240 0 0 0.25 0.25 {}
+T {half of M1, 78 uA, driven
+from the opposite x1,
+15 um2 against mismatch} -560 410 0 0 0.25 0.25 {}
 T {keeper reference, 10 uA pull-down
 so the outputs cannot rest at vdd
 with the input pair off} 40 410 0 0 0.25 0.25 {}
@@ -44,7 +44,7 @@ T {matches C1 and R1} 2080 60 0 0 0.25 0.25 {}
 N -2400 -500 2400 -500 {lab=vdd}
 N -2400 500 2400 500 {lab=vss}
 N -2400 -380 -1520 -380 {lab=cm2}
-N -1480 -500 -1480 -410 {lab=vdd}
+N -1480 -450 -1480 -410 {lab=vddi_p}
 N -1480 -380 -1460 -380 {lab=vdd}
 N -1460 -380 -1460 -500 {lab=vdd}
 N -1480 -350 -1480 -280 {lab=outp}
@@ -77,7 +77,7 @@ N -2250 190 -2250 380 {lab=x1p}
 N -2270 160 -2310 160 {lab=vss}
 N -2400 380 -2250 380 {lab=x1p}
 N -2250 380 -1160 380 {lab=x1p}
-N -1120 410 -1120 500 {lab=vss}
+N -1120 410 -1120 450 {lab=vsso_p}
 N -1120 380 -1100 380 {lab=vss}
 N -1100 380 -1100 500 {lab=vss}
 N -820 410 -820 500 {lab=vss}
@@ -130,7 +130,7 @@ N 820 380 840 380 {lab=vss}
 N 840 380 840 500 {lab=vss}
 N 820 350 820 280 {lab=outn}
 N 820 280 1120 280 {lab=outn}
-N 1120 410 1120 500 {lab=vss}
+N 1120 410 1120 450 {lab=vsso_n}
 N 1120 380 1100 380 {lab=vss}
 N 1100 380 1100 500 {lab=vss}
 N 2400 380 2250 380 {lab=x1n}
@@ -142,7 +142,7 @@ N 1120 -350 1120 -280 {lab=outn}
 N 1120 -280 1120 -200 {lab=outn}
 N 1120 -200 1120 280 {lab=outn}
 N 1120 280 1120 350 {lab=outn}
-N 1480 -500 1480 -410 {lab=vdd}
+N 1480 -450 1480 -410 {lab=vddi_n}
 N 1480 -380 1460 -380 {lab=vdd}
 N 1460 -380 1460 -500 {lab=vdd}
 N 1480 -350 1480 -280 {lab=outn}
@@ -175,6 +175,14 @@ C {devices/iopin.sym} -2400 -200 0 1 {name=p5 lab=outp sim_pinnumber=5}
 C {devices/iopin.sym} 2400 -200 0 0 {name=p6 lab=outn sim_pinnumber=6}
 C {devices/iopin.sym} -2400 -380 0 1 {name=p7 lab=cm2 sim_pinnumber=7}
 C {devices/iopin.sym} -200 -380 0 1 {name=p8 lab=vbp sim_pinnumber=8}
+C {devices/iopin.sym} -2400 440 0 1 {name=p9 lab=vsso_p sim_pinnumber=9}
+C {devices/iopin.sym} 2400 440 0 0 {name=p10 lab=vsso_n sim_pinnumber=10}
+C {devices/iopin.sym} -2400 -440 0 1 {name=p11 lab=vddi_p sim_pinnumber=11}
+C {devices/iopin.sym} 2400 -440 0 0 {name=p12 lab=vddi_n sim_pinnumber=12}
+C {devices/lab_pin.sym} -1120 450 0 0 {name=l13 sig_type=std_logic lab=vsso_p}
+C {devices/lab_pin.sym} 1120 450 0 1 {name=l14 sig_type=std_logic lab=vsso_n}
+C {devices/lab_pin.sym} -1480 -450 0 0 {name=l15 sig_type=std_logic lab=vddi_p}
+C {devices/lab_pin.sym} 1480 -450 0 1 {name=l16 sig_type=std_logic lab=vddi_n}
 C {devices/lab_pin.sym} -2310 160 0 0 {name=l1 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2310 160 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -740 380 0 1 {name=l3 sig_type=std_logic lab=kb}
@@ -204,9 +212,9 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1100 -380 0 1 {name=XM7
-W=136
-L=0.75
-nf=34
+W=208
+L=1
+nf=52
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -220,9 +228,9 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1140 380 0 0 {name=XM1
-W=60
-L=0.5
-nf=12
+W=30
+L=1
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -252,9 +260,9 @@ sd=0
 model=nfet_01v8
 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -380 0 0 {name=XM5
-W=32
-L=0.75
-nf=8
+W=108
+L=1
+nf=27
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -268,9 +276,9 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 380 0 1 {name=XM3
-W=12
-L=0.5
-nf=2
+W=15
+L=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -316,9 +324,9 @@ sd=0
 model=nfet_01v8
 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -380 0 1 {name=XM6
-W=32
-L=0.75
-nf=8
+W=108
+L=1
+nf=27
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -332,9 +340,9 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 380 0 0 {name=XM4
-W=12
-L=0.5
-nf=2
+W=15
+L=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -364,9 +372,9 @@ sd=0
 model=nfet_01v8
 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -380 0 0 {name=XM8
-W=136
-L=0.75
-nf=34
+W=208
+L=1
+nf=52
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -380,9 +388,9 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 380 0 1 {name=XM2
-W=60
-L=0.5
-nf=12
+W=30
+L=1
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
