@@ -114,7 +114,7 @@ set floorplan {
 }
 
 # Inner nets that benches probe, labelled like the ports
-set probed {xstage1/tail xcmfb1/ta xcmfb1/tb xcmfb2/tail xcmfb2/nb cm2}
+set probed {xstage1/tail xstage1/fp xstage1/fn xstage1/pp xstage1/pn cm1 xcmfb1/ta xcmfb1/tb xcmfb1/dx xcmfb1/a7 xcmfb1/a8 xcmfb2/tail xcmfb2/nb cm2}
 
 # Wiring rules, um
 set column_pitch 0.8
