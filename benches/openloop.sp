@@ -10,9 +10,9 @@ xota vdd 0 vgp vgn x1p x1n x1p x1n outp outn outp outn vbp vbpc vbn vbnc vref1 v
 xhold inp inn outp outn vgp vgn nowra_openloop_hold
 xload outp outn 0 nowra_load
 
-* Replicas of each device beside the circuit, at the sizes of the schematics, on copies
-* of the core's own nets, for Vdsat. This bench runs no mismatch samples, so a replica
-* sits at the operating point of the device it copies.
+* Replicas beside the circuit for Vdsat, on copies of the core's own nets. Their sizes
+* must follow the schematics. This bench runs no mismatch samples, so a replica sits at
+* the operating point of the device it copies.
 
 * copies of the nets
 ecopy_vbp vbp_copy 0 vbp 0 1

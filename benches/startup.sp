@@ -64,8 +64,8 @@ let start_step = 0
 let settle_us = 0
 set settled = 1
 
-* Each run is judged against its own last sample. A run whose last sample is away from the
-* operating point never started, so it gets no time, because a dead bias would also sit still.
+* Each run is judged against its own last sample, and counts only where that sample agrees
+* with the operating point, because a bias that never started would also sit still.
 foreach run ramp step
   let cmout = (v(outp_{$run}) + v(outn_{$run}))/2
   let cmx1 = (v(x{$run}.x1p) + v(x{$run}.x1n))/2
