@@ -49,16 +49,16 @@ xstage1_m12 x1p_copy vbpc_copy pp_copy pp_copy sky130_fd_pr__pfet_01v8_lvt W=160
 xstage1_m13 x1n_copy vbpc_copy pn_copy pn_copy sky130_fd_pr__pfet_01v8_lvt W=160 L=1 nf=16
 
 * first-stage common-mode loop, its sense inputs on x1p and x1n as in this bench
-xcmfb1_m1 ta_copy vbp_copy vdd vdd sky130_fd_pr__pfet_01v8_lvt W=400 L=1 nf=40
-xcmfb1_m2 tb_copy vbp_copy vdd vdd sky130_fd_pr__pfet_01v8_lvt W=400 L=1 nf=40
+xcmfb1_m1 ta_copy vbp_copy vdd vdd sky130_fd_pr__pfet_01v8_lvt W=200 L=1 nf=20
+xcmfb1_m2 tb_copy vbp_copy vdd vdd sky130_fd_pr__pfet_01v8_lvt W=200 L=1 nf=20
 xcmfb1_m3 dx_copy x1p_copy ta_copy ta_copy sky130_fd_pr__pfet_01v8_lvt W=160 L=1 nf=16
 xcmfb1_m4 cm1_copy vref1_copy ta_copy ta_copy sky130_fd_pr__pfet_01v8_lvt W=160 L=1 nf=16
 xcmfb1_m5 dx_copy x1n_copy tb_copy tb_copy sky130_fd_pr__pfet_01v8_lvt W=160 L=1 nf=16
 xcmfb1_m6 cm1_copy vref1_copy tb_copy tb_copy sky130_fd_pr__pfet_01v8_lvt W=160 L=1 nf=16
-xcmfb1_m7 a7_copy cm1_copy 0 0 sky130_fd_pr__nfet_01v8_lvt W=44 L=3 nf=4
-xcmfb1_m8 a8_copy dx_copy 0 0 sky130_fd_pr__nfet_01v8_lvt W=44 L=3 nf=4
-xcmfb1_m7c cm1_copy vbnc_copy a7_copy 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4
-xcmfb1_m8c dx_copy vbnc_copy a8_copy 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4
+xcmfb1_m7 a7_copy cm1_copy 0 0 sky130_fd_pr__nfet_01v8_lvt W=22 L=3 nf=2
+xcmfb1_m8 a8_copy dx_copy 0 0 sky130_fd_pr__nfet_01v8_lvt W=22 L=3 nf=2
+xcmfb1_m7c cm1_copy vbnc_copy a7_copy 0 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2
+xcmfb1_m8c dx_copy vbnc_copy a8_copy 0 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2
 
 * second-stage loop tail
 egate2 rg2 0 xota.xcmfb2.nb 0 1

@@ -25,14 +25,14 @@ set leaves(nowra_stage1) {
 set leaves(nowra_stage2) {
     ports {vdd vss x1p x1n outp outn cm2 vbp vsso_p vsso_n vddi_p vddi_n}
     devices {
-        M1  nfet_01v8_lvt 30   1   6  {outp x1p vsso_p vss}
-        M2  nfet_01v8_lvt 30   1   6  {outn x1n vsso_n vss}
-        M3  nfet_01v8_lvt 15   1   3  {dp x1n vss vss}
-        M4  nfet_01v8_lvt 15   1   3  {dn x1p vss vss}
+        M1  nfet_01v8_lvt 60   1   12 {outp x1p vsso_p vss}
+        M2  nfet_01v8_lvt 60   1   12 {outn x1n vsso_n vss}
+        M3  nfet_01v8_lvt 30   1   6  {dp x1n vss vss}
+        M4  nfet_01v8_lvt 30   1   6  {dn x1p vss vss}
         M5  pfet_01v8_lvt 108  1   27 {dp dp vdd vdd}
         M6  pfet_01v8_lvt 108  1   27 {dn dn vdd vdd}
-        M7  pfet_01v8_lvt 208  1   52 {outp dp vdd vdd}
-        M8  pfet_01v8_lvt 208  1   52 {outn dn vdd vdd}
+        M7  pfet_01v8_lvt 204  1   51 {outp dp vdd vdd}
+        M8  pfet_01v8_lvt 204  1   51 {outn dn vdd vdd}
         M9  pfet_01v8_lvt 8    0.5 2  {outp cm2 vddi_p vdd}
         M10 pfet_01v8_lvt 8    0.5 2  {outn cm2 vddi_n vdd}
         M11 pfet_01v8_lvt 50   1   5  {kb vbp vdd vdd}
@@ -47,24 +47,24 @@ set leaves(nowra_stage2) {
         C2b cap_mim_m3_1  23.5 23.5 1 {outn zn}
         C2c cap_mim_m3_1  23.5 23.5 1 {outn zn}
         C2d cap_mim_m3_1  23.5 23.5 1 {outn zn}
-        R1  res_high_po_2p85 2.85 4 1 {zp x1p vss}
-        R2  res_high_po_2p85 2.85 4 1 {zn x1n vss}
+        R1  res_high_po_2p85 2.85 5 1 {zp x1p vss}
+        R2  res_high_po_2p85 2.85 5 1 {zn x1n vss}
     }
 }
 
 set leaves(nowra_cmfb1) {
     ports {vdd vss s1p s1n vref1 cm1 vbp vbnc}
     devices {
-        M1  pfet_01v8_lvt 400  1   40 {ta vbp vdd vdd}
-        M2  pfet_01v8_lvt 400  1   40 {tb vbp vdd vdd}
+        M1  pfet_01v8_lvt 200  1   20 {ta vbp vdd vdd}
+        M2  pfet_01v8_lvt 200  1   20 {tb vbp vdd vdd}
         M3  pfet_01v8_lvt 160  1   16 {dx s1p ta ta}
         M4  pfet_01v8_lvt 160  1   16 {cm1 vref1 ta ta}
         M5  pfet_01v8_lvt 160  1   16 {dx s1n tb tb}
         M6  pfet_01v8_lvt 160  1   16 {cm1 vref1 tb tb}
-        M7  nfet_01v8_lvt 44   3   4  {a7 cm1 vss vss}
-        M7c nfet_01v8_lvt 40   0.5 4  {cm1 vbnc a7 vss}
-        M8  nfet_01v8_lvt 44   3   4  {a8 dx vss vss}
-        M8c nfet_01v8_lvt 40   0.5 4  {dx vbnc a8 vss}
+        M7  nfet_01v8_lvt 22   3   2  {a7 cm1 vss vss}
+        M7c nfet_01v8_lvt 20   0.5 2  {cm1 vbnc a7 vss}
+        M8  nfet_01v8_lvt 22   3   2  {a8 dx vss vss}
+        M8c nfet_01v8_lvt 20   0.5 2  {dx vbnc a8 vss}
     }
 }
 

@@ -45,9 +45,9 @@ its Vdsat under vbpc at ss -20 C} 0 250 0 0 0.25 0.25 {}
 T {10 uA from the M3r diode at
 twice its width, since vbp
 itself needs vbnc} 380 -500 0 0 0.25 0.25 {}
-T {0.41 V at 10.7 uA. The cascodes'
+T {0.38 V at 10.7 uA. The cascodes'
 body effect takes about 50 mV of it,
-so the sinks' drains sit near 0.36 V} 380 100 0 0 0.25 0.25 {}
+so the sinks' drains sit near 0.33 V} 380 100 0 0 0.25 0.25 {}
 T {stage-1 cascode
 density, 2 uA/um} 400 270 0 0 0.25 0.25 {}
 T {wire load} 120 360 0 0 0.25 0.25 {}
@@ -57,7 +57,7 @@ cascode density, well on
 the source, so M8 matches M3} 780 -350 0 0 0.25 0.25 {}
 T {2/3 of the output NMOS
 at L=1 and 5 um fingers,
-20 um2 against
+40 um2 against
 threshold mismatch} 780 200 0 0 0.25 0.25 {}
 T {about 90 kohm,
 10 uA in the divider} 1040 -120 0 0 0.25 0.25 {}
@@ -368,7 +368,7 @@ model=pfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/res_high_po.sym} 320 160 2 0 {name=XR2
 W=1.41
-L=165
+L=155
 model=res_high_po
 spiceprefix=""
 mult=1}
@@ -422,9 +422,9 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 300 0 0 {name=XM9
-W=20
+W=40
 L=1
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

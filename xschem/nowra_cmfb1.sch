@@ -6,19 +6,20 @@ V {}
 S {}
 E {}
 T {nowra_cmfb1: dual difference pair holding x1 at vref1} -800 -560 0 0 0.6 0.6 {}
-T {80 uA at the
-vbp density} -560 -350 0 0 0.25 0.25 {}
+T {40 uA at the vbp density.
+A small tail raises the pairs'
+gm/Id, and with it the loop gain} -560 -350 0 0 0.25 0.25 {}
 T {matches M1} 440 -350 0 0 0.25 0.25 {}
 T {160 um2 for a 0.9 mV
 threshold sigma, gm/Id
-near 14} -760 -90 0 0 0.25 0.25 {}
+near 17} -760 -90 0 0 0.25 0.25 {}
 T {matches M3} -410 -90 0 0 0.25 0.25 {}
 T {matches M3} 220 -90 0 0 0.25 0.25 {}
 T {matches M3} 520 -90 0 0 0.25 0.25 {}
 T {holds M7 at the sinks' Vds} 60 70 0 0 0.25 0.25 {}
-T {80 uA, mirrors about 1:1
-to each cm1 sink. W/L 14.7
-lowers cm1 for the pairs' Vsd} 110 150 0 0 0.25 0.25 {}
+T {40 uA, mirrors 1:1.94 to each
+cm1 sink at the same density,
+so cm1 leaves the pairs room} 110 150 0 0 0.25 0.25 {}
 T {matches M7c} 220 350 0 0 0.25 0.25 {}
 T {balances M7} 110 470 0 0 0.25 0.25 {}
 N -800 -400 380 -400 {lab=vdd}
@@ -104,9 +105,9 @@ C {devices/lab_wire.sym} 0 100 1 0 {name=l7 sig_type=std_logic lab=a7}
 C {devices/lab_wire.sym} 250 280 0 0 {name=l8 sig_type=std_logic lab=dx}
 C {devices/lab_wire.sym} 0 420 1 0 {name=l9 sig_type=std_logic lab=a8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -340 -300 0 1 {name=XM1
-W=400
+W=200
 L=1
-nf=40
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -120,9 +121,9 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -300 0 0 {name=XM2
-W=400
+W=200
 L=1
-nf=40
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -200,9 +201,9 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -20 160 0 0 {name=XM7
-W=44
+W=22
 L=3
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -216,9 +217,9 @@ sd=0
 model=nfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 20 40 0 1 {name=XM7c
-W=40
+W=20
 L=0.5
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -232,9 +233,9 @@ sd=0
 model=nfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -20 480 0 0 {name=XM8
-W=44
+W=22
 L=3
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -248,9 +249,9 @@ sd=0
 model=nfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 20 360 0 1 {name=XM8c
-W=40
+W=20
 L=0.5
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -12,9 +12,9 @@ sets GBW, four units of 23.5 um as
 the MIM generator stops at 30 um} -2200 60 0 0 0.25 0.25 {}
 T {R1: about 500 ohm, zero
 near the output pole} -2200 190 0 0 0.25 0.25 {}
-T {8 to 20 uA over the corners,
+T {9 to 22 uA over the corners,
 20% of the stage at most} -1470 -330 0 0 0.25 0.25 {}
-T {1.93 times M5, 4 um fingers,
+T {1.89 times M5, 4 um fingers,
 L=1 halves the CLM spread of
 the mirror ratio over supply} -1060 -355 0 0 0.25 0.25 {}
 T {mirror diode, 4 um fingers
@@ -22,15 +22,15 @@ and L=1 like M7} -560 -340 0 0 0.25 0.25 {}
 T {11 uA at the
 vbp density} 40 -340 0 0 0.25 0.25 {}
 T {150 uA, 1.5 times the vref1
-replica. L=1 and W/L 30 hold
-gm/Id near 10, so a mV of
-x1 error moves it only 1%} -1090 410 0 0 0.25 0.25 {}
+replica. L=1 and W/L 60 hold
+gm/Id near 13, so a mV of
+x1 error moves it 1.3%} -1090 410 0 0 0.25 0.25 {}
 T {17.6 uA keeper, which
 sets where the injection
 range sits} -770 240 0 0 0.25 0.25 {}
 T {half of M1, 78 uA, driven
 from the opposite x1,
-15 um2 against mismatch} -560 410 0 0 0.25 0.25 {}
+30 um2 against mismatch} -560 410 0 0 0.25 0.25 {}
 T {keeper reference, 10 uA pull-down
 so the outputs cannot rest at vdd
 with the input pair off} 40 410 0 0 0.25 0.25 {}
@@ -212,9 +212,9 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1100 -380 0 1 {name=XM7
-W=208
+W=204
 L=1
-nf=52
+nf=51
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -228,9 +228,9 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1140 380 0 0 {name=XM1
-W=30
+W=60
 L=1
-nf=6
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -276,9 +276,9 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 380 0 1 {name=XM3
-W=15
+W=30
 L=1
-nf=3
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -340,9 +340,9 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 380 0 0 {name=XM4
-W=15
+W=30
 L=1
-nf=3
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -372,9 +372,9 @@ sd=0
 model=nfet_01v8
 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -380 0 0 {name=XM8
-W=208
+W=204
 L=1
-nf=52
+nf=51
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -388,9 +388,9 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=""}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 380 0 1 {name=XM2
-W=30
+W=60
 L=1
-nf=6
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -445,7 +445,7 @@ MF=1
 spiceprefix=""}
 C {sky130_fd_pr/res_high_po.sym} -2250 160 2 1 {name=XR1
 W=2.85
-L=4
+L=5
 model=res_high_po
 spiceprefix=""
 mult=1}
@@ -475,7 +475,7 @@ MF=1
 spiceprefix=""}
 C {sky130_fd_pr/res_high_po.sym} 2250 160 2 0 {name=XR2
 W=2.85
-L=4
+L=5
 model=res_high_po
 spiceprefix=""
 mult=1}
