@@ -105,3 +105,11 @@ The density curve added to the noise bench for the datasheet swept .noise over f
 ## Supply aggressor below the simulator's own error
 
 The first supply-aggressor runs at the default reltol gave clocked-against-idle differences of a few microvolts, but two idle runs that differ only in their time step already differed by 5 to 17 uV. The bench now runs at reltol = 1e-4, where that difference (development runs of benches/aggressor.sp with maximum time steps of 0.5 ns and 5 ns) is 0.55 uV at tt and 0.72 uV at ff_1v98_m20c. In the run `bash .ci/run` on a fresh clone of commit 4725b60 the output error was 0.52 uV at tt, which is at the simulator's error, and 1.46 uV at ff_1v98_m20c, about twice it. The cost is about five minutes a corner with 64 flip-flops beside the extracted core, and the whole CI run took 23 minutes.
+
+## Quiescent rows missed on mismatch samples away from tt
+
+The quiescent bench first read replicas of the output NMOS and the injection PMOS, driven by controlled-source copies of x1, the outputs and cm2, and averaged the two sides. Each side's output NMOS source (vsso_p, vsso_n) and injection PMOS source (vddi_p, vddi_n) now has its own port on nowra_ota, tied to vss and vdd in nowra_integrator, and the bench reads the real devices through 0 V sources after a 21 us transient and judges each side. The rows that hold the output-stage current within 15%, the injection at most 20% and the output common mode within 10 mV now run on ten samples at every corner. The attempts below are `signoff sim signoff/nowra.toml quiescent --samples 10 --schematic` runs at the corners named, with the netlists of each step, unless said otherwise.
+
+1. The old circuit on the real devices at ss_1v62_m20c gave 17.2% (sample 7), 22.0% injection (sample 6) and 27.3 mV (sample 6). The injection needed 24.7 uA of the steering pair's 30 uA with no mismatch, so a few samples ran out of range, and the needed injection moved from 7 uA at ff_1v98_m20c to 26 uA at ss_1v62_m20c because channel-length modulation changed the class-AB mirror's gain by 15% with supply and process. The mirror NMOS went to L = 1 um (output NMOS 120/1, mirror 24/1, the vref1 replica to 40/1) and the mirror PMOS to L = 1.5 um with a ratio of 4.75. The spread of the needed injection fell to 10 uA and ss_1v62_m20c gave 10.1%, 15.8% and 5.8 mV, but loop_dm fell to 57 degrees at ff_1v98_m20c, because the slower PMOS mirror pole lost the phase lead of the class-AB path. The PMOS went back to L = 1 um (68 degrees, a spread of 12 uA).
+2. x1 still sat 3.6 to 9 mV under vref1 with no mismatch and moved with a sigma of 2.6 mV. A development operating-point deck that printed every first-stage current on each sample traced it to the vbp reference (200 um2), whose threshold moves the loads, the tail and the detector's tails together while the fixed sinks hang on vbn, and to the tails' channel-length modulation. The vbp reference went to 800 um2 at 160 uA, the output NMOS to W/L 30 at L = 1 um (gm/Id about 10, so a mV of x1 error moves its current by 1%), the replica to 20/1 at 100 uA, the cm1 sinks to 42.6 um to centre x1, and the cmfb2 preamplifier pair to 40 um2 with 70 kohm loads. All three rows were met on the schematic at the five corners (11.5%, 16.7% and 7.8 mV worst), but the extracted core gave pm_differential 49.5 degrees at ff_1v62_85c, because the output NMOS's gm had halved.
+3. The output NMOS went to W/L 60 (gm/Id about 13) with the replica at 40 um2 and 100 uA, the detector tails were halved to 40 uA so that the pairs' gm/Id rose to about 17, and the Miller-zero resistor went to 570 ohm. The extracted core then gave pm_differential 61.9 degrees at ff_1v62_85c.
