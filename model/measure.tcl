@@ -15,9 +15,15 @@ namespace eval ::nowra::model {
     variable single_pole_decades 1.0
     variable single_pole_spread 0.03
 
-    # swing
-    variable swing_drop_db 6.0
-    variable reach_tolerance 0.01
+    # compression, in dB below the largest DC gain, as the model's LEVEL_ parameters
+    variable compression_drops {1 3 6 10 20 40 60}
+
+    # op-amp input swing in overload
+    variable min_swing 0.1
+
+    # overload recovery
+    variable clip_band 0.05
+    variable clip_hold 1e-6
 
     # ramp, as the integrate bench times it
     variable input_step 0.1
@@ -221,64 +227,229 @@ proc ::nowra::model::bank_units {values} {
     return $result
 }
 
-# Output clamp from rows {level reached gain} of the held op-amp: on each
-# side, the level where the incremental gain has fallen swing_drop_db below its
-# peak (linear in dB between rows) or the largest output reached, whichever is
-# smaller; then the smaller side. Each side must end in a drop or a missed
-# level, so that the clamp is inside the sweep.
-proc ::nowra::model::swing_limit {rows} {
-    variable swing_drop_db
-    variable reach_tolerance
+# Compression curve from rows {level hold} of the held op-amp's DC sweep, where
+# hold is the op-amp's own input, level less the output reached. On each side
+# the DC gain is reached / (hold - hold at 0 V), which leaves the offset out,
+# and the result is the output reached where that gain has fallen each of
+# compression_drops dB below its largest value (linear in dB between rows), as
+# a dict of drop and level, the mean of the sides. The input must rise with
+# the level, the output must not fall, and each side must fall past the last
+# drop.
+proc ::nowra::model::compression {rows} {
+    variable compression_drops
 
-    set peak 0.0
+    set origin ""
     foreach row $rows {
-        lassign $row level reached gain
-        Positive $gain "gain at [format %.4g $level] V"
-        set peak [expr {max($peak, $gain)}]
+        if {[lindex $row 0] == 0} {
+            set origin [lindex $row 1]
+        }
     }
-    set floor [expr {20 * log10($peak) - $swing_drop_db}]
+    if {$origin eq ""} {
+        Fail "the sweep needs a row at level 0"
+    }
 
-    set limits {}
+    set sides {}
     foreach side {1 -1} name {plus minus} {
         set points {}
         foreach row $rows {
-            lassign $row level reached gain
-            if {$level * $side >= 0} {
-                lappend points [list [expr {abs($level)}] [expr {$side * $reached}] [expr {20 * log10($gain)}]]
+            lassign $row level hold
+            if {$level * $side > 0} {
+                lappend points [list [expr {abs($level)}] [expr {$side * ($level - $hold)}] [expr {$side * ($hold - $origin)}]]
             }
         }
         set points [lsort -real -index 0 $points]
-        if {[llength $points] < 2 || [lindex $points 0 0] != 0} {
-            Fail "the $name side of the sweep needs level 0 and at least one more level"
+        if {[llength $points] < 2} {
+            Fail "the $name side of the sweep needs at least two levels besides 0"
         }
 
-        set limit ""
-        set largest 0.0
-        set previous {}
+        set previous {0 0 0}
+        set curve {}
         foreach point $points {
-            lassign $point level reached gain_db
-            set largest [expr {max($largest, $reached)}]
-            if {$gain_db <= $floor} {
-                if {[llength $previous] == 0} {
-                    Fail "the gain at 0 V is already $swing_drop_db dB below its peak"
-                }
-                lassign $previous level0 reached0 gain0
-                set drop [expr {$level0 + ($floor - $gain0) * ($level - $level0) / ($gain_db - $gain0)}]
-                set limit [expr {min($drop, $largest)}]
-                break
+            lassign $point level reached hold
+            if {$reached < [lindex $previous 1] || !($hold > [lindex $previous 2])} {
+                Fail "on the $name side the output ([format %.6g $reached] V) or the op-amp's input ([format %.4g $hold] V) does not rise with the level at [format %.4g $level] V"
             }
-            if {abs($reached - $level) > $reach_tolerance} {
-                set limit $largest
-                break
-            }
+            lappend curve [list $reached [expr {20 * log10($reached / $hold)}]]
             set previous $point
         }
-        if {$limit eq ""} {
-            Fail "on the $name side the gain stays within $swing_drop_db dB of its peak and the output reaches every level up to [format %.3g $level] V"
+        set peak [tcl::mathfunc::max {*}[lmap point $curve {lindex $point 1}]]
+
+        set levels [dict create]
+        foreach drop $compression_drops {
+            set floor [expr {$peak - $drop}]
+            set previous {}
+            foreach point $curve {
+                lassign $point reached gain_db
+                if {$gain_db <= $floor} {
+                    if {[llength $previous] == 0} {
+                        Fail "on the $name side the gain at the first level is already $drop dB below its peak"
+                    }
+                    lassign $previous reached0 gain0
+                    dict set levels $drop [expr {$reached0 + ($floor - $gain0) * ($reached - $reached0) / ($gain_db - $gain0)}]
+                    break
+                }
+                set previous $point
+            }
+            if {![dict exists $levels $drop]} {
+                Fail "on the $name side the DC gain stays within $drop dB of its peak up to [format %.6g [lindex $curve end 0]] V"
+            }
         }
-        lappend limits $limit
+        lappend sides $levels
     }
-    return [Positive [tcl::mathfunc::min {*}$limits] "swing"]
+
+    set result [dict create]
+    foreach drop $compression_drops {
+        dict set result $drop [side_mean [dict get [lindex $sides 0] $drop] \
+            [dict get [lindex $sides 1] $drop] "output level $drop dB down"]
+    }
+    return $result
+}
+
+# Saturation of the differential output from the held op-amp driven past each
+# rail (sat_p and sat_n, signed as reached), the mean of the two magnitudes.
+proc ::nowra::model::saturation {values} {
+    set plus [dict get $values sat_p]
+    set minus [dict get $values sat_n]
+    if {!($plus > 0) || !($minus < 0)} {
+        Fail "driven past the rails the output reached [format %.4g $plus] V and [format %.4g $minus] V, not one of each sign"
+    }
+    return [side_mean $plus [expr {-$minus}] "saturation level"]
+}
+
+# The compression levels as fractions of the saturation level, in the order of
+# compression_drops. Each must lie below saturation and above the one before.
+proc ::nowra::model::compression_fractions {levels saturation} {
+    variable compression_drops
+    Positive $saturation "saturation level"
+    set fractions {}
+    set last 0.0
+    foreach drop $compression_drops {
+        set fraction [expr {[dict get $levels $drop] / $saturation}]
+        if {!($fraction > $last) || !($fraction < 1)} {
+            Fail "the output level $drop dB down, [format %.4g [dict get $levels $drop]] V, is not between the last level and saturation at [format %.4g $saturation] V"
+        }
+        lappend fractions $fraction
+        set last $fraction
+    }
+    return $fractions
+}
+
+# Op-amp input capacitance, each side, from a wave of {times {vd i}} where vd
+# is V(vgp, vgn) and i the differential current into the inputs: the charge
+# over the change of vd, on the way down from start to turn and on the way
+# back from turn to end, each at least min_swing, then their mean.
+proc ::nowra::model::input_capacitance {times inputs currents start turn end} {
+    variable min_swing
+
+    if {!($start < $turn && $turn < $end)} {
+        Fail "the swing times $start, $turn and $end must rise"
+    }
+    if {$start < [lindex $times 0] || $end > [lindex $times end]} {
+        Fail "the wave from [lindex $times 0] to [lindex $times end] s does not hold the swing from $start to $end s"
+    }
+    set wave [list $times $inputs]
+    set results {}
+    foreach from [list $start $turn] to [list $turn $end] name {down back} {
+        set swing [expr {[value_at $wave $to] - [value_at $wave $from]}]
+        if {abs($swing) < $min_swing} {
+            Fail "the input moves [format %.4g $swing] V on the way $name, less than $min_swing V"
+        }
+        set points [list [list $from [value_at [list $times $currents] $from]]]
+        foreach time $times current $currents {
+            if {$time > $from && $time < $to} {
+                lappend points [list $time $current]
+            }
+        }
+        lappend points [list $to [value_at [list $times $currents] $to]]
+        set charge 0.0
+        set previous [lindex $points 0]
+        foreach point [lrange $points 1 end] {
+            set charge [expr {$charge + 0.5 * ([lindex $previous 1] + [lindex $point 1]) * ([lindex $point 0] - [lindex $previous 0])}]
+            set previous $point
+        }
+        lappend results [expr {$charge / $swing}]
+    }
+    return [side_mean {*}$results "op-amp input capacitance"]
+}
+
+# V(outp, outn) over V(inp, inn) with reset closed, from two inputs of opposite
+# sign (out_plus, in_plus, out_minus, in_minus), so that the offset cancels. It
+# must lie between -1 and 0.
+proc ::nowra::model::reset_gain {values} {
+    set input [expr {[dict get $values in_plus] - [dict get $values in_minus]}]
+    if {!($input > 0)} {
+        Fail "the plus input ([dict get $values in_plus] V) must lie above the minus input ([dict get $values in_minus] V)"
+    }
+    set gain [expr {([dict get $values out_plus] - [dict get $values out_minus]) / $input}]
+    if {!($gain < 0) || !($gain > -1)} {
+        Fail "closed-reset gain [format %.4g $gain] is not between -1 and 0"
+    }
+    return $gain
+}
+
+# Value of a wave at time, linear between samples.
+proc ::nowra::model::value_at {wave time} {
+    lassign $wave times values
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        Fail "time [format %.6g $time] s lies outside the wave, [format %.6g [lindex $times 0]] to [format %.6g [lindex $times end]] s"
+    }
+    set count [llength $times]
+    for {set index 1} {$index < $count} {incr index} {
+        if {[lindex $times $index] >= $time} {
+            break
+        }
+    }
+    set t0 [lindex $times [expr {$index - 1}]]
+    set t1 [lindex $times $index]
+    set v0 [lindex $values [expr {$index - 1}]]
+    set v1 [lindex $values $index]
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# abs(model / transistors - 1) in %
+proc ::nowra::model::pulse_error_pct {model transistor} {
+    if {![string is double -strict $transistor] || $transistor == 0} {
+        Fail "the transistors' pulse output '$transistor' must be a nonzero voltage"
+    }
+    return [expr {100.0 * abs($model / $transistor - 1.0)}]
+}
+
+# Time from the flip to the output's first zero crossing after it. The output
+# must have stayed within clip_band of its level at the flip (the clip level)
+# for clip_hold before the flip.
+proc ::nowra::model::recovery_time {wave flip} {
+    variable clip_band
+    variable clip_hold
+
+    lassign $wave times values
+    set clip [value_at $wave $flip]
+    if {$clip == 0} {
+        Fail "the output is at 0 V at the flip"
+    }
+    value_at $wave [expr {$flip - $clip_hold}]
+    foreach time $times value $values {
+        if {$time > $flip - $clip_hold && $time < $flip && abs($value - $clip) > $clip_band * abs($clip)} {
+            Fail "at [format %.6g $time] s the output is [format %.4g $value] V, more than [format %g [expr {100 * $clip_band}]]% from its clip level [format %.4g $clip] V within [format %g $clip_hold] s of the flip"
+        }
+    }
+
+    set count [llength $times]
+    for {set index 1} {$index < $count} {incr index} {
+        set time [lindex $times $index]
+        if {$time > $flip && [lindex $values $index] * $clip <= 0} {
+            set crossing [::nowra::trim::Crossing $times $values $index 0.0]
+            return [expr {max($crossing, $flip) - $flip}]
+        }
+    }
+    Fail "the output never crosses zero after the flip at [format %.6g $flip] s (it ends at [format %.4g [lindex $values end]] V)"
+}
+
+# abs(t_recover(model) - t_recover(transistors)) in s
+proc ::nowra::model::recovery_error {model transistor} {
+    foreach time [list $model $transistor] {
+        Positive $time "recovery time"
+    }
+    return [expr {abs($model - $transistor)}]
 }
 
 # tau of a +100 mV ramp as the integrate bench times it: input_step times the

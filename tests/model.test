@@ -25,8 +25,9 @@ proc gain {name} {
     return [list [format %.1f [dict get $fit a0]] [format %.4f [expr {[dict get $fit gbw] / 1e6}]]]
 }
 
-proc swing {name} {
-    format %.4f [::nowra::model::swing_limit [::nowra::model::read_rows [case $name] 3]]
+proc compression {name} {
+    set levels [::nowra::model::compression [::nowra::model::read_rows [case $name] 2]]
+    rounded 4 [dict values $levels]
 }
 
 proc bank {name} {
@@ -43,22 +44,36 @@ proc tau {name} {
     ns [::nowra::model::ramp_tau [::nowra::trim::read_wave [case $name]]]
 }
 
-# Compiles the model with its ramp testbench and runs it; returns the wave.
+# Compiles the model with its ramp testbench and runs it, with the stimulus
+# points given if any; returns the wave.
 proc model_ramp {args} {
     global root
+    set stimulus {}
+    if {[lindex $args 0] eq "-stimulus"} {
+        set stimulus [lindex $args 1]
+        set args [lrange $args 2 end]
+    }
     close [file tempfile compiled model_ramp.vvp]
     close [file tempfile wave model_ramp.txt]
+    close [file tempfile input model_stimulus.txt]
     set options {}
     foreach {name value} $args {
         lappend options -P ramp_tb.$name=$value
     }
+    set arguments [list +wave=$wave]
+    if {[llength $stimulus] > 0} {
+        set channel [open $input w]
+        puts -nonewline $channel $stimulus
+        close $channel
+        lappend arguments +stimulus=$input
+    }
     try {
         exec iverilog -g2012 -o $compiled {*}$options \
             [file join $root model ramp_tb.sv] [file join $root model nowra_integrator.sv]
-        exec vvp -n $compiled +wave=$wave
+        exec vvp -n $compiled {*}$arguments
         return [::nowra::trim::read_wave $wave]
     } finally {
-        file delete $compiled $wave
+        file delete $compiled $wave $input
     }
 }
 
@@ -158,39 +173,183 @@ test model-bank-uneven {sides 12% apart fail} -body {
     bank values_bank_uneven.txt
 } -returnCodes error -match glob -result {*bank capacitance at code 0 differs between the sides*}
 
-# swing
+# compression and saturation
 
-test model-swing-plus-wider {the narrower minus side sets the clamp} {
-    swing swing_plus_wider.txt
-} 1.0500
+test model-compression-plus-wider {knees 1% below the plus side's, the mean of the sides} {
+    compression sweep_plus_wider.txt
+} {0.4950 0.7920 0.9900 1.0890 1.1880 1.2870 1.3365}
 
-test model-swing-minus-wider {and the narrower plus side} {
-    swing swing_minus_wider.txt
-} 1.0500
+test model-compression-minus-wider {the same with the sides swapped} {
+    compression sweep_minus_wider.txt
+} {0.4950 0.7920 0.9900 1.0890 1.1880 1.2870 1.3365}
 
-test model-swing-clipped {an output that stops at 0.93 V sets the clamp there} {
-    swing swing_clipped.txt
-} 0.9300
+test model-compression-offset {an offset at the op-amp's input leaves the knees in place} {
+    compression sweep_offset.txt
+} {0.4950 0.7920 0.9900 1.0890 1.1880 1.2870 1.3365}
 
-test model-swing-peak-off-zero {the drop counts from the largest gain, not from 0 V} {
-    swing swing_peak_off_zero.txt
-} 1.0500
+test model-compression-short {a side that stops 40 dB down fails} -body {
+    compression sweep_short.txt
+} -returnCodes error -match glob -result {*plus side the DC gain stays within 60 dB of its peak up to 1.3 V}
 
-test model-swing-never-drops {a sweep with no drop and no missed level fails} -body {
-    swing swing_never_drops.txt
-} -returnCodes error -match glob -result {*plus side the gain stays within 6.0 dB of its peak*}
+test model-compression-no-zero {a sweep without its 0 V row fails} -body {
+    compression sweep_no_zero.txt
+} -returnCodes error -match glob -result {*sweep needs a row at level 0}
 
-test model-swing-against {an output that moves against the shift fails} -body {
-    swing swing_against.txt
-} -returnCodes error -match glob -result {*swing '0.0' must be a positive number}
+test model-compression-garbled {a row of three numbers fails} -body {
+    compression sweep_garbled.txt
+} -returnCodes error -match glob -result {*line 21: expected 2 numbers, found '1.5 1.45 0.05'}
 
-test model-swing-garbled {a short row fails} -body {
-    swing swing_garbled.txt
-} -returnCodes error -match glob -result {*line 15: expected 3 numbers, found '1.4 1.39'}
+test model-compression-falling {an op-amp input that falls with the level fails} -body {
+    compression sweep_falling_input.txt
+} -returnCodes error -match glob -result {*plus side the output (0.800057 V) or the op-amp's input (1e-09 V) does not rise*}
 
-test model-swing-no-zero {a sweep without its 0 V row fails} -body {
-    swing swing_no_zero.txt
-} -returnCodes error -match glob -result {*plus side of the sweep needs level 0*}
+test model-compression-missing {a missing sweep fails} -body {
+    compression no_such_sweep.txt
+} -returnCodes error -match glob -result {*no_such_sweep.txt does not exist}
+
+test model-saturation {mean of 1.62 V and 1.60 V} {
+    format %.4f [::nowra::model::saturation {sat_p 1.62 sat_n -1.60}]
+} 1.6100
+
+test model-saturation-swapped {and of 1.60 V and 1.62 V} {
+    format %.4f [::nowra::model::saturation {sat_p 1.60 sat_n -1.62}]
+} 1.6100
+
+test model-saturation-sign {an output on the wrong side of zero fails} -body {
+    ::nowra::model::saturation {sat_p 1.62 sat_n 1.60}
+} -returnCodes error -match glob -result {*not one of each sign}
+
+test model-saturation-uneven {sides 12% apart fail} -body {
+    ::nowra::model::saturation {sat_p 1.62 sat_n -1.43}
+} -returnCodes error -match glob -result {*saturation level differs between the sides*}
+
+test model-fractions {the knees over a 1.5 V saturation} {
+    rounded 4 [::nowra::model::compression_fractions {1 0.3 3 0.6 6 0.75 10 0.9 20 1.2 40 1.35 60 1.47} 1.5]
+} {0.2000 0.4000 0.5000 0.6000 0.8000 0.9000 0.9800}
+
+test model-fractions-past {a knee at saturation fails} -body {
+    ::nowra::model::compression_fractions {1 0.3 3 0.6 6 0.75 10 0.9 20 1.2 40 1.35 60 1.5} 1.5
+} -returnCodes error -match glob -result {*60 dB down, 1.5 V, is not between the last level and saturation*}
+
+test model-fractions-order {knees out of order fail} -body {
+    ::nowra::model::compression_fractions {1 0.3 3 0.6 6 0.9 10 0.75 20 1.2 40 1.35 60 1.47} 1.5
+} -returnCodes error -match glob -result {*10 dB down, 0.75 V, is not between*}
+
+# op-amp input capacitance; the trapezoid over 0.2 ns samples is within 0.2%
+
+proc input_capacitance {name {times {100e-9 250e-9 400e-9}}} {
+    set inputs [::nowra::trim::read_wave [case $name] 1]
+    set currents [::nowra::trim::read_wave [case $name] 3]
+    set value [::nowra::model::input_capacitance [lindex $inputs 0] [lindex $inputs 1] \
+        [lindex $currents 1] {*}$times]
+    expr {abs($value / 710e-15 - 1) < 2e-3 ? "710 fF within 0.2%" : $value}
+}
+
+test model-input-capacitance {0.7 pF down and 0.72 pF back: 0.71 pF} {
+    input_capacitance input_swing.txt
+} {710 fF within 0.2%}
+
+test model-input-capacitance-reversed {0.72 pF down and 0.7 pF back: the same} {
+    input_capacitance input_swing_reversed.txt
+} {710 fF within 0.2%}
+
+test model-input-capacitance-small {a 50 mV swing fails} -body {
+    input_capacitance input_swing_small.txt
+} -returnCodes error -match glob -result {*moves -0.05 V on the way down, less than 0.1 V}
+
+test model-input-capacitance-outside {a swing past the end of the wave fails} -body {
+    input_capacitance input_swing.txt {100e-9 250e-9 500e-9}
+} -returnCodes error -match glob -result {*does not hold the swing from 100e-9 to 500e-9 s}
+
+test model-input-capacitance-garbled {a garbled wave fails} -body {
+    input_capacitance values_rin_garbled.txt
+} -returnCodes error -match glob -result {*is not a number}
+
+# closed-reset gain
+
+test model-reset-gain {-14.5 mV out of 99.6 mV in, each way} {
+    format %.4f [::nowra::model::reset_gain {out_plus -0.0145 in_plus 0.0996 out_minus 0.0145 in_minus -0.0996}]
+} -0.1456
+
+test model-reset-gain-offset {a 1 mV output offset cancels} {
+    format %.4f [::nowra::model::reset_gain {out_plus -0.0135 in_plus 0.0996 out_minus 0.0155 in_minus -0.0996}]
+} -0.1456
+
+test model-reset-gain-order {inputs the wrong way round fail} -body {
+    ::nowra::model::reset_gain {out_plus 0.0145 in_plus -0.0996 out_minus -0.0145 in_minus 0.0996}
+} -returnCodes error -match glob -result {*plus input (-0.0996 V) must lie above the minus input*}
+
+test model-reset-gain-sign {a positive gain fails} -body {
+    ::nowra::model::reset_gain {out_plus 0.0145 in_plus 0.0996 out_minus -0.0145 in_minus -0.0996}
+} -returnCodes error -match glob -result {*closed-reset gain 0.1456 is not between -1 and 0}
+
+test model-reset-gain-missing {a value file without the minus output fails} -body {
+    ::nowra::model::read_values [case values_rin.txt] {out_plus in_plus out_minus in_minus}
+} -returnCodes error -match glob -result {*unexpected name 'rin_p'}
+
+# pulse
+
+test model-value-at {between samples, linearly} {
+    format %.4f [::nowra::model::value_at {{0 1e-9 2e-9} {0 -0.1 -0.3}} 1.5e-9]
+} -0.2000
+
+test model-value-at-outside {a time past the wave fails} -body {
+    ::nowra::model::value_at {{0 1e-9 2e-9} {0 -0.1 -0.3}} 2.5e-9
+} -returnCodes error -match glob -result {*lies outside the wave*}
+
+test model-pulse-error-low {model -48 mV against -50 mV: 4%} {
+    format %.4f [::nowra::model::pulse_error_pct -0.048 -0.050]
+} 4.0000
+
+test model-pulse-error-high {model -50 mV against -48 mV: 4.1667%} {
+    format %.4f [::nowra::model::pulse_error_pct -0.050 -0.048]
+} 4.1667
+
+test model-pulse-error-sign {a model of the wrong sign is 200% off} {
+    format %.4f [::nowra::model::pulse_error_pct 0.050 -0.050]
+} 200.0000
+
+test model-pulse-error-zero {a transistor output of zero fails} -body {
+    ::nowra::model::pulse_error_pct -0.05 0
+} -returnCodes error -match glob -result {*must be a nonzero voltage}
+
+# overload recovery
+
+proc recovery {name} {
+    ns [::nowra::model::recovery_time [::nowra::trim::read_wave [case $name]] 4.0005e-6]
+}
+
+test model-recovery-minus {clip at -1.6 V, zero crossing 1000 ns after the flip} {
+    recovery recovery_minus.txt
+} 1000.000
+
+test model-recovery-plus {the same from +1.6 V} {
+    recovery recovery_plus.txt
+} 1000.000
+
+test model-recovery-late-clip {an output clipped for only 0.5 us before the flip fails} -body {
+    recovery recovery_late_clip.txt
+} -returnCodes error -match glob -result {*more than 5% from its clip level -1.6 V within 1e-06 s of the flip}
+
+test model-recovery-stays {a wave that ends before the zero crossing fails} -body {
+    recovery recovery_stays.txt
+} -returnCodes error -match glob -result {*never crosses zero after the flip*}
+
+test model-recovery-garbled {a garbled wave fails} -body {
+    recovery values_rin_garbled.txt
+} -returnCodes error -match glob -result {*is not a number}
+
+test model-recovery-error-early {model 1000 ns against 1020 ns: 20 ns} {
+    ns [::nowra::model::recovery_error 1000e-9 1020e-9]
+} 20.000
+
+test model-recovery-error-late {model 1020 ns against 1000 ns: 20 ns} {
+    ns [::nowra::model::recovery_error 1020e-9 1000e-9]
+} 20.000
+
+test model-recovery-error-zero {a recovery time of zero fails} -body {
+    ::nowra::model::recovery_error 0 1000e-9
+} -returnCodes error -match glob -result {*recovery time '0' must be a positive number}
 
 # ramp timing
 
@@ -254,8 +413,37 @@ test model-ramp-minus {the model ramps up with -100 mV} -body {
     ::nowra::model::ramp_tau [model_ramp STEP_V -0.1]
 } -returnCodes error -match glob -result {*ramp is rising where a falling ramp is expected*}
 
-test model-clamp {the output stops at the swing} {
-    format %.4f [lindex [model_ramp SWING_V 0.6] 1 end]
-} -0.6000
+test model-saturation-level {driven at 0.5 V the output settles just inside a 0.6 V swing} {
+    set last [lindex [model_ramp SWING_V 0.6 STEP_V 0.5] 1 end]
+    expr {$last < -0.599 && $last > -0.6 ? "inside" : $last}
+} inside
+
+# In reset the model is an inverting amplifier of gain RESET_GAIN, so with the
+# fixture's divider (12.25 kohm against 50 ohm) 100 mV gives -0.12 x 99.593 mV.
+test model-reset-residue {reset leaves the closed-reset gain times the input} {
+    set value [::nowra::model::value_at [model_ramp RESET_GAIN -0.12] 900e-9]
+    expr {abs($value / (-0.12 * 0.1 * 12250 / 12300) - 1) < 1e-3 ? "within 0.1%" : $value}
+} {within 0.1%}
+
+test model-reset-short {a RESET_GAIN of 0 holds the output at zero} {
+    ::nowra::model::value_at [model_ramp] 900e-9
+} 0.0
+
+test model-reset-positive {a positive RESET_GAIN is refused} -body {
+    model_ramp RESET_GAIN 0.1
+} -returnCodes error -match glob -result {*RESET_GAIN = 0.1 must be zero or negative*}
+
+test model-stimulus-flat {a flat +100 mV stimulus gives the ramp of STEP_V 0.1} {
+    expr {[::nowra::model::ramp_tau [model_ramp -stimulus "0 0.1\n1e-5 0.1\n"]]
+          == [::nowra::model::ramp_tau [model_ramp]]}
+} 1
+
+test model-stimulus-flip {a stimulus that starts at -100 mV ramps up} -body {
+    ::nowra::model::ramp_tau [model_ramp -stimulus "0 -0.1\n1e-5 -0.1\n"]
+} -returnCodes error -match glob -result {*ramp is rising where a falling ramp is expected*}
+
+test model-stimulus-garbled {a garbled stimulus file is refused} -body {
+    model_ramp -stimulus "0 0.1\n1e-5 O.1\n"
+} -returnCodes error -match glob -result {*line 2 is not a time and a voltage*}
 
 cleanupTests

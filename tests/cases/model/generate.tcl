@@ -68,44 +68,52 @@ write_case openloop_low_pole.txt "second pole at 10 MHz, 4% down at 3 MHz" \
 write_case openloop_from_10hz.txt "sweep from 10 Hz" [gain_lines 10 1e7 10 400e6]
 write_case openloop_to_1mhz.txt "sweep that ends at 1 MHz" [gain_lines 1 1e6 10 400e6]
 
-# Swing rows {level reached gain}, gains given in dB about a 90 dB peak. The
-# plus side falls from 86 dB at 1.0 V to 82 dB at 1.2 V (84 dB at 1.1 V) and
-# the minus side from 85 dB to 81 dB (84 dB at 1.05 V).
-proc swing_lines {plus minus {reach {}}} {
-    set lines {}
-    foreach side {1 -1} table [list $plus $minus] {
-        foreach {level db} $table {
-            if {$side < 0 && $level == 0} {
-                continue
-            }
-            set signed [expr {$side * $level}]
-            set reached $signed
-            if {[dict exists $reach $signed]} {
-                set reached [dict get $reach $signed]
-            }
-            lappend lines [format "%g %.6g %.6g" $signed $reached [expr {10 ** ($db / 20.0)}]]
+# DC sweep rows {level hold} of an op-amp whose DC gain is 20000 at 0 V and
+# falls linearly in dB against the output reached, through the knees given as
+# {level drop} pairs. Rows sit at the outputs listed, so each knee lies on a
+# row and the levels found are exact. origin is the hold at 0 V (an offset).
+proc dc_gain_db {knees level} {
+    set previous {0 0}
+    foreach knee $knees {
+        lassign $previous level0 drop0
+        lassign $knee level1 drop1
+        if {$level <= $level1} {
+            return [expr {86.0206 - $drop0 - ($drop1 - $drop0) * ($level - $level0) / ($level1 - $level0)}]
+        }
+        set previous $knee
+    }
+    lassign [lrange $knees end-1 end] knee0 knee1
+    set slope [expr {([lindex $knee1 1] - [lindex $knee0 1]) / ([lindex $knee1 0] - [lindex $knee0 0])}]
+    return [expr {86.0206 - [lindex $knee1 1] - $slope * ($level - [lindex $knee1 0])}]
+}
+proc sweep_lines {plus minus {origin 0.0}} {
+    set lines [list [format "0 %.10e" $origin]]
+    foreach side {1 -1} knees [list $plus $minus] {
+        set outputs [lmap knee $knees {lindex $knee 0}]
+        lappend outputs [expr {[lindex $outputs end] * 1.04}]
+        foreach output $outputs {
+            set hold [expr {$output / 10 ** ([dc_gain_db $knees $output] / 20.0)}]
+            set level [expr {$side * ($output + $hold)}]
+            lappend lines [format "%.10e %.10e" [expr {$level + $origin}] [expr {$side * $hold + $origin}]]
         }
     }
     return $lines
 }
-set gentle {0 90 0.2 89.9 0.4 89.5 0.6 88.8 0.8 87.6 1.0 86.0 1.2 82.0}
-set steep {0 90 0.2 89.9 0.4 89.5 0.6 88.8 0.8 87.6 1.0 85.0 1.2 81.0}
-write_case swing_plus_wider.txt "plus side 6 dB down at 1.1 V, minus side at 1.05 V" \
-    [swing_lines $gentle $steep]
-write_case swing_minus_wider.txt "plus side 6 dB down at 1.05 V, minus side at 1.1 V" \
-    [swing_lines $steep $gentle]
-write_case swing_clipped.txt "plus side reaches 0.93 V at the 1.0 V level, minus side 6 dB down at 1.05 V" \
-    [swing_lines {0 90 0.2 89.9 0.4 89.5 0.6 88.8 0.8 87.6 1.0 87.0} $steep {1.0 0.93}]
-write_case swing_peak_off_zero.txt "peak of 91 dB at -0.2 V, 6 dB down at 1.05 V plus and 1.075 V minus" \
-    [swing_lines $gentle \
-    {0 90 0.2 91 0.4 89.5 0.6 88.8 0.8 87.6 1.0 86.5 1.2 82.5}]
-write_case swing_never_drops.txt "gain within 0.5 dB up to 0.4 V on both sides, every level reached" \
-    [swing_lines {0 90 0.2 89.9 0.4 89.5} {0 90 0.2 89.9 0.4 89.5}]
-write_case swing_against.txt "output moves up at the -0.2 V level" \
-    [swing_lines $gentle $steep {-0.2 0.2}]
-write_case swing_garbled.txt "last row has two numbers" \
-    [list {*}[swing_lines $gentle $steep] {1.4 1.39}]
-write_case swing_no_zero.txt "no row at 0 V" [lrange [swing_lines $gentle $steep] 1 end]
+set wide {{0.25 0} {0.5 1} {0.8 3} {1.0 6} {1.1 10} {1.2 20} {1.3 40} {1.35 60}}
+set narrow [lmap knee $wide {list [expr {0.98 * [lindex $knee 0]}] [lindex $knee 1]}]
+write_case sweep_plus_wider.txt "gain flat to 0.25 V, plus knees 0.5 0.8 1.0 1.1 1.2 1.3 1.35 V, minus knees 2% lower" \
+    [sweep_lines $wide $narrow]
+write_case sweep_minus_wider.txt "the same with the sides swapped" [sweep_lines $narrow $wide]
+write_case sweep_offset.txt "plus side wider, 0.2 mV offset at the op-amp input" \
+    [sweep_lines $wide $narrow 2e-4]
+write_case sweep_short.txt "the sweep stops at 1.3 V on the plus side, 40 dB down" \
+    [concat [lrange [sweep_lines $wide $narrow] 0 7] [lrange [sweep_lines $wide $narrow] 10 end]]
+write_case sweep_no_zero.txt "no row at 0 V" [lrange [sweep_lines $wide $narrow] 1 end]
+write_case sweep_garbled.txt "a row with three numbers" \
+    [list {*}[sweep_lines $wide $narrow] {1.5 1.45 0.05}]
+set falling [sweep_lines $wide $narrow]
+lset falling 3 [format "%.10e %.10e" [expr {[lindex $falling 3 0]}] 1e-9]
+write_case sweep_falling_input.txt "the op-amp input falls at the third plus level" $falling
 
 # Ramps as the model's testbench writes them: a sample every 1 ns, 0.05 ns
 # after each step, reset released at 1 us. The kinked ramps change slope at
@@ -147,3 +155,63 @@ write_case ramp_rising_240n.txt "ramp the wrong way, tau 240 ns" [ramp_lines str
 write_case ramp_kinked.txt "slope change at -0.3 V, tau 250 ns between -0.1 V and -0.5 V" [ramp_lines kinked 1]
 write_case ramp_kick.txt "50 mV upward kick at release, then tau 240 ns" [ramp_lines kick 1]
 write_case ramp_truncated.txt "tau 240 ns, stops at 2 us before -0.5 V" [ramp_lines straight 1 2.0e-6]
+
+# Overload recovery at 1 ns samples: from reset released at 1 us, the output
+# ramps to the clip level at 2 V/us and holds it through the flip at 4.0005 us
+# for 200 ns more, then ramps back at 2 V/us. From 1.6 V it crosses zero at
+# 5.0005 us, a recovery time of 1000 ns.
+proc recovery_lines {clip {flip 4.0005e-6} {stop 6e-6}} {
+    set lines {}
+    set magnitude [expr {abs($clip)}]
+    set sign [expr {$clip < 0 ? -1.0 : 1.0}]
+    set leave [expr {$flip + 200e-9}]
+    for {set index 0} {$index <= round($stop / 1e-9)} {incr index} {
+        set time [expr {$index * 1e-9}]
+        if {$time < $leave} {
+            set value [expr {min(2e6 * max($time - 1e-6, 0.0), $magnitude)}]
+        } else {
+            set value [expr {$magnitude - 2e6 * ($time - $leave)}]
+        }
+        lappend lines [format "%.9e %.9e" $time [expr {$sign * $value}]]
+    }
+    return $lines
+}
+write_case recovery_minus.txt "clip at -1.6 V, flip at 4.0005 us, zero crossing at 5.0005 us" [recovery_lines -1.6]
+write_case recovery_plus.txt "clip at +1.6 V, the same times" [recovery_lines 1.6]
+write_case recovery_late_clip.txt "clip level reached at 3.5 us, 0.5 us before the flip" \
+    [lmap line [recovery_lines -1.6] {
+        lassign $line time value
+        format "%.9e %.9e" $time [expr {$time < 3.5e-6 ? max($value, -1.2) : $value}]
+    }]
+write_case recovery_stays.txt "the file ends at 4.9 us, before the zero crossing" [recovery_lines -1.6 4.0005e-6 4.9e-6]
+
+# Op-amp input swing as the input deck writes it (time, vd, time, current), a
+# sample every 0.2 ns: vd falls from 0.5 V to 0.1 V between 100
+# and 250 ns and rises back by 400 ns, into 0.7 pF each side on the way down
+# and 0.72 pF on the way back, so the current is C times the slope of vd.
+proc swing_input_lines {down back {low 0.1}} {
+    set lines {}
+    for {set index 0} {$index <= 2250} {incr index} {
+        set time [expr {$index * 2e-10}]
+        if {$index <= 500} {
+            set vd 0.5
+            set current 0.0
+        } elseif {$index <= 1250} {
+            set slope [expr {($low - 0.5) / 150e-9}]
+            set vd [expr {0.5 + $slope * ($time - 100e-9)}]
+            set current [expr {$down * $slope}]
+        } elseif {$index <= 2000} {
+            set slope [expr {(0.5 - $low) / 150e-9}]
+            set vd [expr {$low + $slope * ($time - 250e-9)}]
+            set current [expr {$back * $slope}]
+        } else {
+            set vd 0.5
+            set current 0.0
+        }
+        lappend lines [format "%.9e %.9e %.9e %.9e" $time $vd $time $current]
+    }
+    return $lines
+}
+write_case input_swing.txt "0.7 pF down, 0.72 pF back" [swing_input_lines 0.7e-12 0.72e-12]
+write_case input_swing_reversed.txt "0.72 pF down, 0.7 pF back" [swing_input_lines 0.72e-12 0.7e-12]
+write_case input_swing_small.txt "vd moves only from 0.5 V to 0.45 V" [swing_input_lines 0.7e-12 0.7e-12 0.45]
