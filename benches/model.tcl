@@ -15,10 +15,11 @@ namespace eval ::nowra::bench {
     variable swing_count 100
     variable swing_stop_db 66
 
+    # fixture source, each side
     variable source_ohm 50
 
-    # op-amp input swing with the output saturated: differential, from high to
-    # low and back, ramps over the times given
+    # op-amp input swing with the output saturated: differential, high to low
+    # and back, ramps between the times given
     variable input_high 0.5
     variable input_low 0.1
     variable input_times {100e-9 250e-9 400e-9}
@@ -26,9 +27,10 @@ namespace eval ::nowra::bench {
     # closed-reset gain
     variable reset_input 0.1
 
-    # Pulse from reset: differential at the pins, 1 ns edges, read as the input
-    # starts to fall. An ideal op-amp is about 3% off there, while within the fall
-    # the op-amp's fast edge response has already made up part of its lag.
+    # Pulse from reset, differential at the pins with 1 ns edges, read as the input
+    # starts to fall, where an ideal op-amp is about 3% off. Within the fall the
+    # transistors' fast edge response has already made up part of the op-amp's
+    # lag, which a one-pole op-amp does not follow.
     variable release_time 1e-6
     variable edge_time 1e-9
     variable pulse_start 2e-6
@@ -36,7 +38,7 @@ namespace eval ::nowra::bench {
     variable pulse_input 0.1
     variable pulse_stop 2.3e-6
 
-    # overload recovery: the source flips sign at flip_time, its zero crossing
+    # overload recovery: the source flips sign at flip_time, long after the clip
     variable recovery_input 0.5
     variable flip_time 4e-6
     variable recovery_stop 6.5e-6

@@ -334,10 +334,10 @@ proc ::nowra::model::compression_fractions {levels saturation} {
     return $fractions
 }
 
-# Op-amp input capacitance, each side, from a wave of {times {vd i}} where vd
-# is V(vgp, vgn) and i the differential current into the inputs: the charge
-# over the change of vd, on the way down from start to turn and on the way
-# back from turn to end, each at least min_swing, then their mean.
+# Op-amp input capacitance, each side, from samples of V(vgp, vgn) (inputs)
+# and of the differential current into the inputs (currents) at times: the
+# charge over the change of the input, on the way down from start to turn and
+# on the way back from turn to end, each at least min_swing, then their mean.
 proc ::nowra::model::input_capacitance {times inputs currents start turn end} {
     variable min_swing
 
@@ -426,6 +426,7 @@ proc ::nowra::model::recovery_time {wave flip} {
     if {$clip == 0} {
         Fail "the output is at 0 V at the flip"
     }
+    # the hold before the flip must lie inside the wave
     value_at $wave [expr {$flip - $clip_hold}]
     foreach time $times value $values {
         if {$time > $flip - $clip_hold && $time < $flip && abs($value - $clip) > $clip_band * abs($clip)} {
