@@ -21,10 +21,16 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
-# nowra_ctrl as SPICE of the kit's standard cells, for the integrate bench
-build/ctrl/nowra_ctrl.spice: rtl/nowra_ctrl.sv spice/nowra_ctrl.tcl
+# routed nowra_ctrl, hold and clock buffers included, as SPICE of the kit's cells
+FLOW_FINAL := build/flow/results/sky130hd/nowra_ctrl/base/6_final.v
+
+$(FLOW_FINAL): rtl/nowra_ctrl.sv flow/config.mk flow/nowra_ctrl.sdc flow/padding.tcl flow/run.tcl flow/slack.tcl flow/figures.tcl
+	@mkdir -p build/flow
+	tclsh flow/run.tcl build/flow > build/flow/run.log || { tail -20 build/flow/run.log >&2; exit 1; }
+
+build/ctrl/nowra_ctrl.spice: $(FLOW_FINAL) spice/nowra_ctrl.tcl
 	@mkdir -p build/ctrl
-	yosys -q -l build/ctrl/yosys.log -c spice/nowra_ctrl.tcl
+	tclsh spice/nowra_ctrl.tcl $< $@
 
 # the committed bank schematic must match its script
 check-schematics:

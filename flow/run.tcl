@@ -1,6 +1,6 @@
 # Stock ORFS flow on nowra_ctrl (sky130hd), then slacks and routing violations
-#   tclsh flow/run.tcl
-# Works in $SIGNOFF_DIR, or build/flow when run by hand.
+#   tclsh flow/run.tcl ?FOLDER?
+# Works in FOLDER, else $SIGNOFF_DIR, else build/flow.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow figures.tcl]
@@ -15,7 +15,12 @@ foreach name {FLOW_HOME PDK_ROOT} {
         stop "$name must name the installed folder"
     }
 }
-if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+if {[llength $argv] > 1} {
+    stop "usage: tclsh flow/run.tcl ?FOLDER?"
+}
+if {[llength $argv] == 1} {
+    set work [file normalize [lindex $argv 0]]
+} elseif {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
     set work [file normalize $env(SIGNOFF_DIR)]
 } else {
     set work [file join $root build flow]
