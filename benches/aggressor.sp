@@ -88,14 +88,16 @@ xpair31 clk7 rst_n b61 b62 b63 b0 vdd vss aggressor_pair
 .control
 save outp outn b0 b1
 
-* the quantiser samples 1 ns before each rising clock edge: eight edges from 0.41 us
+* the quantiser samples 1 ns before each rising clock edge: six edges from 0.41 us.
+* At ff_1v98_m20c the error rose for about 1 us after the release and then held level
+* (1.46, 1.43 and 1.40 uV at edges 7 to 9), so the run stops after edge 7.
 let first_edge = 2
-let last_edge = 9
+let last_edge = 7
 let tfirst = (first_edge + 0.5)/clock_hz - 1n
 let tlast = (last_edge + 0.5)/clock_hz - 1n
 
 * logic clocking
-tran 1n 1.55u 0 5n
+tran 1n 1.225u 0 5n
 set clocked_run = $curplot
 let vd = v(outp) - v(outn)
 let clocked_swing = vecmax(v(b0)) - vecmin(v(b0))
@@ -106,7 +108,7 @@ set clocked_grid = $curplot
 
 * logic idle, clock held low
 alter @vclk[pulse] = [ 0 0 0 1n 1n 1n 1 ]
-tran 1n 1.55u 0 5n
+tran 1n 1.225u 0 5n
 set idle_run = $curplot
 let vd = v(outp) - v(outn)
 let idle_swing = vecmax(v(b0)) - vecmin(v(b0)) + vecmax(v(b1)) - vecmin(v(b1))
@@ -120,6 +122,7 @@ let phase = time*clock_hz - floor(time*clock_hz)
 let before_edge = (phase ge 0.5 - 1.5n*clock_hz) * (phase lt 0.5 - 0.5n*clock_hz)
 let window = (time ge tfirst - 0.5n) * (time le tlast + 0.5n)
 let sampled = before_edge*window
+* the count comes from a mean, so it is compared to within half a sample
 let sample_count = mean(sampled)*length(sampled)
 let error = abs({$clocked_grid}.vd - vd)*sampled
 
@@ -129,7 +132,7 @@ let toggled = ({$clocked_run}.clocked_swing gt vdd_half) * ({$idle_run}.idle_swi
 
 * input-referred through the integrator's gain over one clock, T/tau, with tau from the idle ramp
 let tau = step_v*(tlast - tfirst)/({$idle_run}.idle_first - {$idle_run}.idle_last)
-if falling * toggled * (sample_count eq last_edge - first_edge + 1)
+if falling * toggled * (abs(sample_count - (last_edge - first_edge + 1)) lt 0.5)
   let aggressor_output_error_uv = vecmax(error)*1e6
   let aggressor_input_error_uv = aggressor_output_error_uv*tau*clock_hz
   echo "aggressor_output_error_uv = $&aggressor_output_error_uv"
