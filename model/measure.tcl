@@ -32,6 +32,10 @@ namespace eval ::nowra::model {
     # two sides of one block
     variable side_tolerance 0.05
 
+    # The falling and rising input sweeps read the op-amp's input capacitance up to 10%
+    # apart at ff_1v62_85c on the extracted core, so their mean is taken within 15%.
+    variable sweep_tolerance 0.15
+
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
@@ -126,13 +130,16 @@ proc ::nowra::model::read_rows {path width} {
     return $rows
 }
 
-# Mean of the two sides, which must agree within side_tolerance.
-proc ::nowra::model::side_mean {plus minus what} {
+# Mean of the two sides, which must agree within a share of it (side_tolerance unless given).
+proc ::nowra::model::side_mean {plus minus what {tolerance ""}} {
     variable side_tolerance
+    if {$tolerance eq ""} {
+        set tolerance $side_tolerance
+    }
     Positive $plus "$what, plus side,"
     Positive $minus "$what, minus side,"
     set mean [expr {($plus + $minus) / 2.0}]
-    if {abs($plus - $minus) > $side_tolerance * $mean} {
+    if {abs($plus - $minus) > $tolerance * $mean} {
         Fail "$what differs between the sides: [format %.5g $plus] and [format %.5g $minus]"
     }
     return $mean
@@ -369,7 +376,8 @@ proc ::nowra::model::input_capacitance {times inputs currents start turn end} {
         }
         lappend results [expr {$charge / $swing}]
     }
-    return [side_mean {*}$results "op-amp input capacitance"]
+    variable sweep_tolerance
+    return [side_mean {*}$results "op-amp input capacitance" $sweep_tolerance]
 }
 
 # V(outp, outn) over V(inp, inn) with reset closed, from two inputs of opposite

@@ -446,4 +446,12 @@ test model-stimulus-garbled {a garbled stimulus file is refused} -body {
     model_ramp -stimulus "0 0.1\n1e-5 O.1\n"
 } -returnCodes error -match glob -result {*line 2 is not a time and a voltage*}
 
+test model-side-tolerance {a 10% difference passes within a given 15% but not the default 5%, in both orders} -body {
+    list [format %.3f [::nowra::model::side_mean 1.0 0.9 "test figure" 0.15]] \
+        [format %.3f [::nowra::model::side_mean 0.9 1.0 "test figure" 0.15]] \
+        [catch {::nowra::model::side_mean 1.0 0.9 "test figure"}] \
+        [catch {::nowra::model::side_mean 0.9 1.0 "test figure"}] \
+        [catch {::nowra::model::side_mean 1.0 0.8 "test figure" 0.15}]
+} -result {0.950 0.950 1 1 1}
+
 cleanupTests
