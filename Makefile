@@ -88,10 +88,11 @@ layout-plot: build/layout/nowra_ota.gds
 # every row at the crossing corners too, judged by signoff outside CI; its table
 # becomes doc/crossings.md whatever the verdict, and the target exits as signoff did
 CROSSINGS_OUT := build/signoff/nowra_crossings
+CROSSINGS_JOBS ?= 2
 
 crossings: netlists layout
 	@mkdir -p build/signoff
-	@{ signoff run crossings/nowra_crossings.toml -j 2 --out $(CROSSINGS_OUT) 2>&1; echo $$? > $(CROSSINGS_OUT).status; } \
+	@{ signoff run crossings/nowra_crossings.toml -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT) 2>&1; echo $$? > $(CROSSINGS_OUT).status; } \
 	  | tee $(CROSSINGS_OUT).log
 	@test -s $(CROSSINGS_OUT)/spec/table.md || { echo "signoff left no $(CROSSINGS_OUT)/spec/table.md" >&2; exit 1; }
 	@{ echo '# Crossing corners'; echo; \
