@@ -11,8 +11,8 @@ namespace eval ::nowra::bench {
     variable model_bench [file join $model_folder ramp_tb.sv]
 
     # DC sweep of the held op-amp, on past the last compression level
-    variable swing_step 0.025
-    variable swing_count 100
+    variable swing_step 0.05
+    variable swing_count 50
     variable swing_stop_db 66
 
     # fixture source, each side
