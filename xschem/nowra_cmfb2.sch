@@ -16,7 +16,7 @@ T {about 70 kohm, 0.78 V drop,
 still room for the steering
 pair at 1.62 V} -440 -350 0 0 0.25 0.25 {}
 T {matches R3} -40 -290 0 0 0.25 0.25 {}
-T {20 uA} -220 190 0 0 0.25 0.25 {}
+T {22 uA} -220 190 0 0 0.25 0.25 {}
 T {pb rises with the output level} 360 -20 0 0 0.25 0.25 {}
 T {matches M4} 760 -20 0 0 0.25 0.25 {}
 T {balances M7} 360 -330 0 0 0.25 0.25 {}

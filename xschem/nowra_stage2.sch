@@ -31,7 +31,7 @@ range sits} -770 240 0 0 0.25 0.25 {}
 T {half of M1, 78 uA, driven
 from the opposite x1,
 30 um2 against mismatch} -560 410 0 0 0.25 0.25 {}
-T {keeper reference, 10 uA pull-down
+T {keeper reference, 11 uA pull-down
 so the outputs cannot rest at vdd
 with the input pair off} 40 410 0 0 0.25 0.25 {}
 T {matches M9} 1400 -330 0 0 0.25 0.25 {}
