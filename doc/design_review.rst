@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the integrator was read by reviewers who had no part in it, working from the specification and the plan alone by hand calculation from the kit's model files. A second reading of the plan and the specification added cases 10 to 12. After the first landing the circuit was read again with its benches run at the corners and at the crossings of the specification's ranges, which added cases 13 to 22, and the control logic and the model were read once built (cases 23 to 26). Each finding below has its failing case, its severity, what was done, and the bench or run that covers it. Rows refer to the specification's rows by their names in the limits file.
+The plan of the integrator was read by reviewers who had no part in it, working from the specification and the plan alone by hand calculation from the kit's model files. A second reading of the plan and the specification added cases 10 to 12. After the first landing the circuit was read again with its benches run at the corners and at the crossings of the specification's ranges, which added cases 13 to 22, and the control logic and the model were read once built (cases 23 to 26). A review of the third landing with held-out runs (Middlebrook's double injection on the extracted core, the real devices' currents, the quiescent bench on mismatch samples at every corner, a wire-resistance extraction, placement mutations of the layout script and the model in overload) added cases 27 to 43; those about the drawing of the macro are open until it is drawn. Each finding below has its failing case, its severity, what was done, and the bench or run that covers it. Rows refer to the specification's rows by their names in the limits file.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ The plan of the integrator was read by reviewers who had no part in it, working 
    * - 8
      - Sinks of 150 um2 with nfet_01v8 flicker give 42.5 nV/rtHz in total at ss, 85 C.
      - minor
-     - Each fixed sink has 704 um2 of gate (W = 88 um, L = 8 um) and each cm1-driven sink 234 um2, the input pair 250 um2 per device. A first cut with 8 um2 cm1-driven sinks gave 57.6 nV/rtHz at tt (see the failures log).
+     - Each fixed sink has 440 um2 of gate (W = 80 um, L = 5.5 um) and each cm1-driven sink 128 um2 (W = 42.6 um, L = 3 um); the input pair has 250 um2 per device. Before the headroom repair (row 33) they were 467 um2 (58.4 um by 8 um) and 117 um2 (29.2 um by 4 um), where an earlier text of this row gave 704 and 234 um2, sizes no landed schematic had. A first cut with 8 um2 cm1-driven sinks gave 57.6 nV/rtHz at tt (see the failures log). The CI run at commit 3cb7705 gave 34.0 nV/rtHz at the worst corner.
      - noise_10k at every corner
    * - 9
      - 45 MHz GBW at tt falls to about 34 MHz at ss, 85 C, giving 27.5 MHz loop UGF before extraction.
@@ -80,8 +80,8 @@ The plan of the integrator was read by reviewers who had no part in it, working 
    * - 14
      - At ff and 85 C the cmfb1 pairs had 77 mV source-drain above the cm1 diode (0.85 V), x1 sat 71 mV high and the output stage carried 433 uA; the second-stage loop ran out of range.
      - serious
-     - The cm1 diode and sinks are nfet_01v8_lvt, whose gate voltage falls with temperature as the detector's sources do (cm1 about 0.72 V at ff_1v62_85c, 0.24 V under the pairs' sources). ff_1v62_85c is a locked corner.
-     - every row at ff_1v62_85c; injection_share
+     - The cm1 diode and sinks are nfet_01v8_lvt, whose gate voltage falls with temperature as the detector's sources do. Before the headroom repair (row 33) cm1 sat 0.177 V under the cmfb1 pairs' sources at ff_1v62_85c (an earlier text of this row gave 0.24 V), which left the pairs 37 mV over Vdsat. ff_1v62_85c is a locked corner.
+     - every row at ff_1v62_85c; injection_share; headroom
    * - 15
      - At ss, 1.62 V, -20 C with res and cap low, pm_differential was 54.4 degrees at code 15 and bank_covers_high 250.75 ns, on the schematic at commit 5c8b1d7.
      - serious
@@ -143,6 +143,92 @@ The plan of the integrator was read by reviewers who had no part in it, working 
      - minor
      - Written in the datasheet; no change.
      - none
+
+   * - 27
+     - The second-stage loop ran out of range on mismatch samples away from tt: at ss_1v62_m20c the output common mode was 48.3 mV off on one sample and the injection 21.2%, and at ff_1v62_85c the output-stage current 19.7% off, while the mismatch rows ran at tt only.
+     - serious
+     - The class-AB mirror at L = 1 um (its gain moved 15% with supply and process at L = 0.5 and 0.75 um), the preamplifier pair at 40 um2 with 70 kohm loads, the output NMOS at W/L 60 (gm/Id about 13) with a 40 um2 vref1 replica, a 4x vbp reference and halved detector tails. The CI run at commit 3cb7705 gave 9.6%, 16.3% and 8.2 mV at the worst of ten samples at the five corners. The attempts are in the failures log.
+     - output_stage_current_mismatch, injection_share_mismatch, output_common_mode_mismatch at every corner
+   * - 28
+     - The quiescent bench judged replicas driven by controlled-source copies of x1, the outputs and cm2, and averaged the two sides, so a sample with one side 20.7% high printed 13.5%.
+     - serious
+     - nowra_ota brings vsso_p, vsso_n, vddi_p and vddi_n out on their own ports, tied in nowra_integrator and labelled in the layout. The bench reads the real devices through 0 V sources after a 21 us transient and judges each side.
+     - output_stage_current and injection_share rows, and their mismatch rows
+   * - 29
+     - With wire resistance extracted, the core's single vss spine put the output NMOS sources 11 mV above vss and took 14 to 19% off the output-stage current.
+     - serious
+     - Not mended in this drawing: the core is redrawn with wide straps and the output stage at the supply entry, and the wire-resistance review run comes with that drawing. The output NMOS sources now leave the core on their own ports, which that run will measure.
+     - none yet (the redrawn macro and its review run)
+   * - 30
+     - offset_sigma reported 9.62 mV, the reset state's residue referred through the closed-reset gain, where the integrator's own input-referred offset has a sigma near 1 mV.
+     - serious
+     - offset.sp reads V(vgp, vgn) with reset open and the DC point held across each bank. Checked with a known 5 mV offset in a scratch copy, whose ramp stopped at the printed input. The CI run at commit 3cb7705 gave a sigma of 1.00 mV on 30 samples.
+     - offset_sigma
+   * - 31
+     - The model clamped the output at the -6 dB gain point (1.04 V at ss_1v62_85c) where the transistors saturate at 1.62 V, so it recovered from overload about 0.5 us early, and model_agrees cannot see the op-amp. The model gave 0 in reset where the transistors give about -0.12 of the input.
+     - serious
+     - The model follows the held op-amp's measured DC transfer to its rails, carries the op-amp's input capacitance and the closed-reset gain, and two project rows compare it with the transistors on figures an ideal op-amp fails. The CI run at commit 3cb7705 gave 0.070% and 16.9 ns at the worst corners.
+     - model_pulse and model_recovery at every corner
+   * - 32
+     - startup.settle_us read 0 at every corner, since the output common mode follows vdd/2 during the ramp; from a supply step with every node at 0 V the macro settles in about 0.9 us.
+     - minor
+     - The bench runs the ramp and a step through the package in one transient and prints the worse, each counted from its own end of the supply change and checked against the full-supply operating point. The CI run at commit 3cb7705 gave 1.22 us at the worst corner.
+     - starts_up
+   * - 33
+     - At ff_1v62_85c the fixed first-stage sinks ran at -8 mV of Vds - Vdsat, the cm1 sinks at -2 mV and the cmfb1 pairs at 37 mV, and at ss_1v62_m20c the bias's vbpc sink sat in triode (8.3 uA in the vbpc and vbnc branches).
+     - serious
+     - Every sink and its reference at twice the W/L for the same area, the vbpc cascodes at L = 1 um with their wells on their sources, the vbpc sink at 5 uA under a half-density diode, and the vbnc branch without a cascode. The openloop bench prints each device's margin; the CI run at commit 3cb7705 gave 91.4 mV at the worst corner, and the bias's vbpc sink kept 87 mV at ss_1v62_m20c in a development operating point.
+     - headroom at every corner
+   * - 34
+     - The layout script is a row placer and channel router whose name-sorted tracks leave the p and n nets of each pair with different loads (x1n 90.7 fF to vss against 39.5 fF on x1p).
+     - serious
+     - Not mended in this drawing; the core is redrawn about one axis. The model bench's input-capacitance check had to take the two sweep directions within 15% at ff_1v62_85c on this layout.
+     - none yet (the redrawn core)
+   * - 35
+     - A non-centroid placement of the input pair passes LVS and nothing else sees it.
+     - minor
+     - Not mended in this drawing; the redrawn core's script will stop on unequal centroids.
+     - none yet
+   * - 36
+     - make crossings judged the rows with the project's own TOML reader, judge and margin code, and its misses stood outside signoff/pending.
+     - serious
+     - make crossings runs signoff run on crossings/nowra_crossings.toml and writes signoff's own table into doc/crossings.md under a generated header; each miss is a row nowra_crossings:spec:ROW in signoff/pending.
+     - make crossings (recorded)
+   * - 37
+     - The integrate bench's nowra_ctrl was a separate tt synthesis without the routed block's 11 clock and 4 hold buffers.
+     - minor
+     - make netlists runs the stock flow and writes nowra_ctrl's SPICE from its final netlist (34 cells), with each instance's pins checked against the kit's subcircuits.
+     - integrates_typical, integrates
+   * - 38
+     - Documents described what was not built: sink areas and cm1's level in rows 8 and 14, the datasheet's code step (4% to 5.5%) and the missing ibias compliance.
+     - minor
+     - Rows 8 and 14 corrected; the datasheet gives the step from the bank bench and the ibias pin's level from the operating points.
+     - reading at the next review
+   * - 39
+     - The output-stage current returns through vsso and vddi, which only the top cell will join to the supplies; a thin join would take several percent off the current unseen.
+     - serious
+     - Not built yet: nowra_integrator.spice ties the ports to vss and vdd, and the drawn top cell and its wire-resistance run come with the drawn macro.
+     - none yet
+   * - 40
+     - Magic counts the metal4 over a MIM plate as coupling to its bottom plate, about 4.5% of every bank plate, which the bank's range cannot absorb once nowra_rc is extracted.
+     - serious
+     - Not built yet: the bank is still a schematic. The drawn network contacts each plate through a strip of vias.
+     - none yet
+   * - 41
+     - The planted bank fault patches only the typing script and the schematic, so a drawn bank would hide it.
+     - serious
+     - Not built yet, with the drawn network.
+     - none yet
+   * - 42
+     - model_recovery was undefined, and a figure of a few percent of an absolute crossing time would be nearly a clock.
+     - serious
+     - Defined as the time from the sign flip to the zero crossing after 1 us in clip with 0.5 V of input, model against transistors, in ns.
+     - model_recovery
+   * - 43
+     - bank.sp probes a switch node inside nowra_bank through the whole integrator, which signoff cannot rename once the network is extracted.
+     - serious
+     - Not built yet, with the drawn network; the bank is still a schematic, where the probe works.
+     - none yet
 
 The control logic and the model were read in the same way once built, working through reset_req and rst_n in every order, glitches shorter than a clock and across an edge, code_in changing near the release edge, power-up with no clock, X at time 0, the model's sign, time constant, step, clamp recovery and reset, with Icarus runs of each case and 20,000 random input changes on three seeds. Every release in the random runs came on the second edge after reset_req fell. Row 23 was found while the logic's benches were written, and rows 24 to 26 by that reading.
 

@@ -17,11 +17,11 @@
 
 module nowra_integrator #(
     // defaults: the model bench's figures at tt_1v80_27c, except RESET_GAIN
-    parameter real A0 = 35300.0,          // op-amp DC gain, V/V
-    parameter real GBW_HZ = 40.49e6,      // op-amp gain-bandwidth
+    parameter real A0 = 54760.0,          // op-amp DC gain, V/V
+    parameter real GBW_HZ = 40.81e6,      // op-amp gain-bandwidth
     parameter real RIN_OHM = 12.00e3,     // input resistor, each side
     parameter real CU_F = 850.4e-15,      // bank unit plate
-    parameter real CIN_F = 702.7e-15,     // op-amp input capacitance, each side
+    parameter real CIN_F = 715.8e-15,     // op-amp input capacitance, each side
     parameter real FIXED_UNITS = 18.0,    // always-on plates, in units
     parameter real WEIGHT0 = 1.0,         // code bit weights, in units
     parameter real WEIGHT1 = 2.0,
@@ -30,13 +30,13 @@ module nowra_integrator #(
     parameter real SWING_V = 1.797,       // differential output saturation, +-V
     // output levels, as fractions of SWING_V, where the op-amp's DC gain vo/vin
     // has fallen 1, 3, 6, 10, 20, 40 and 60 dB below A0
-    parameter real LEVEL_1DB = 0.66719,
-    parameter real LEVEL_3DB = 0.80889,
-    parameter real LEVEL_6DB = 0.88444,
-    parameter real LEVEL_10DB = 0.93368,
-    parameter real LEVEL_20DB = 0.98754,
-    parameter real LEVEL_40DB = 0.99711,
-    parameter real LEVEL_60DB = 0.99994,
+    parameter real LEVEL_1DB = 0.65075,
+    parameter real LEVEL_3DB = 0.78884,
+    parameter real LEVEL_6DB = 0.86247,
+    parameter real LEVEL_10DB = 0.91379,
+    parameter real LEVEL_20DB = 0.97573,
+    parameter real LEVEL_40DB = 0.99382,
+    parameter real LEVEL_60DB = 0.99961,
     // V(outp, outn) / V(inp, inn) with reset closed, -0.120 at tt; 0 shorts the bank outright
     parameter real RESET_GAIN = 0.0,
     parameter real STEP_NS = 0.1          // solver step, whole picoseconds

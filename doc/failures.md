@@ -88,7 +88,7 @@ The mean of the two sides was checked against the real devices where they can be
 
 ## Two crossings listed, not mended
 
-The crossings run at commit ea60553 missed bank_covers_low at ff, 1.62 V, 85 C with res and cap high (250.4 ns against 250 ns) and output_common_mode at ff, 1.98 V, 85 C with res and cap low (11.4 mV against 10 mV). No attempt was made on either; their causes and what a repair would cost are in crossings/reasons.txt, which doc/crossings.md quotes beside each miss. Neither is a locked corner, so no sign-off row is open for them.
+The crossings run at commit ea60553 missed bank_covers_low at ff, 1.62 V, 85 C with res and cap high (250.4 ns against 250 ns) and output_common_mode at ff, 1.98 V, 85 C with res and cap low (11.4 mV against 10 mV). No attempt was made on either. Their causes and what a repair would cost are now the reasons of their rows in signoff/pending (nowra_crossings:spec:bank_covers_low and nowra_crossings:spec:output_common_mode), where make crossings, which is now signoff run on the crossings configuration, files every miss.
 
 ## Control logic: code mixed at the rst_n release
 
@@ -114,7 +114,7 @@ The quiescent bench first read replicas of the output NMOS and the injection PMO
 2. x1 still sat 3.6 to 9 mV under vref1 with no mismatch and moved with a sigma of 2.6 mV. A development operating-point deck that printed every first-stage current on each sample traced it to the vbp reference (200 um2), whose threshold moves the loads, the tail and the detector's tails together while the fixed sinks hang on vbn, and to the tails' channel-length modulation. The vbp reference went to 800 um2 at 160 uA, the output NMOS to W/L 30 at L = 1 um (gm/Id about 10, so a mV of x1 error moves its current by 1%), the replica to 20/1 at 100 uA, the cm1 sinks to 42.6 um to centre x1, and the cmfb2 preamplifier pair to 40 um2 with 70 kohm loads. All three rows were met on the schematic at the five corners (11.5%, 16.7% and 7.8 mV worst), but the extracted core gave pm_differential 49.5 degrees at ff_1v62_85c, because the output NMOS's gm had halved.
 3. The output NMOS went to W/L 60 (gm/Id about 13) with the replica at 40 um2 and 100 uA, the detector tails were halved to 40 uA so that the pairs' gm/Id rose to about 17, and the Miller-zero resistor went to 570 ohm. The extracted core then gave pm_differential 61.9 degrees at ff_1v62_85c.
 
-The same repair on the extracted core (`signoff sim signoff/nowra.toml quiescent --corner` at the five corners, ten samples each, commit 91a3df0) gave 9.6%, 16.3% and 8.2 mV at the worst samples, so the three rows are met. The output common mode has the smallest margin: at ff_1v62_85c the needed injection (10 uA) sits low in the steering pair's 33 uA, and the preamplifier's gain (about 12 there, set by its 0.7 V load drop) leaves 5.0 mV with no mismatch.
+The same repair on the extracted core (`signoff sim signoff/nowra.toml quiescent --corner` at the five corners, ten samples each, commit 91a3df0) gave 9.6%, 16.3% and 8.2 mV at the worst samples, so the three rows are met; the CI run at commit 3cb7705 gave the same figures. The output common mode has the smallest margin: at ff_1v62_85c the needed injection (10 uA) sits low in the steering pair's 33 uA, and the preamplifier's gain (about 12 there, set by its 0.7 V load drop) leaves 5.0 mV with no mismatch.
 
 ## Headroom of the first stage and the bias
 
@@ -136,4 +136,8 @@ With the output held to the transistors' rails and their DC compression, the mod
 
 ## 2.0 Vpp swing stretch row missed after the output-stage repair
 
-The output NMOS went from W/L 120 at L = 0.5 um to W/L 60 at L = 1 um to halve its current's sensitivity to x1 errors, which raised its Vdsat at the low end of the swing. The stretch row swing_2vpp went from 5.61 dB to 6.28 dB at ff_1v62_85c and 1.62 V on the extracted core (run at commit 91a3df0's netlists, development `signoff sim`). A wider output NMOS would win it back at the cost of the mismatch row, so it stays missed and is on the pending list.
+The output NMOS went from W/L 120 at L = 0.5 um to W/L 60 at L = 1 um to halve its current's sensitivity to x1 errors, which raised its Vdsat at the low end of the swing. The stretch row swing_2vpp went from 5.61 dB to 6.28 dB at ff_1v62_85c and 1.62 V on the extracted core (the CI run at commit 3cb7705). A wider output NMOS would win it back at the cost of the mismatch row, so it stays missed and is on the pending list.
+
+## CI over 30 minutes
+
+The first whole CI run after these repairs (`bash .ci/run` on a fresh clone of commit bdaa004, with a crossings run sharing the machine for most of it) took 40 min. Summed over its run folders, the model bench took 3,200 s (its DC sweep of the held op-amp made some 160 operating points a corner), trim 2,800 s, drift 2,200 s and the supply aggressor 1,700 s. The model's sweep went from 25 mV to 50 mV steps, which moved its figures by under 0.1 ns and 0.1% at ss_1v62_85c and tt, and the reported supply-aggressor row went to the two corners that gave the largest figures (its five-corner figures were all within 0.7 to 1.7 uV, at the simulator's error). The aggressor bench had already been cut from nine to seven clock edges, where its error has levelled (1.46, 1.43 and 1.40 uV at edges 7 to 9 at ff_1v98_m20c), which saved about 8%. The next run, on commit 3cb7705 with the machine otherwise idle, took 26 min 30 s.
