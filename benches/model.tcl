@@ -311,42 +311,36 @@ proc ::nowra::bench::model_tau {source parameters} {
     return $tau
 }
 
-# V(outp, outn) at the end of the pulse, transistors then model
-proc ::nowra::bench::pulse {source parameters} {
-    variable pulse_stop
-    set stimulus [pulse_stimulus [dict get $parameters RIN_OHM]]
+# One stimulus through the transistors, then the model; measure takes the wave last.
+proc ::nowra::bench::both_runs {name stimulus stop source parameters measure} {
     set result {}
     foreach run {transistor model} {
         if {$run eq "transistor"} {
-            set wave [transistor_transient pulse $stimulus $pulse_stop]
+            set wave [transistor_transient $name $stimulus $stop]
         } else {
-            set wave [model_transient pulse $source $parameters $stimulus $pulse_stop]
+            set wave [model_transient $name $source $parameters $stimulus $stop]
         }
-        if {[catch {::nowra::model::value_at $wave [pulse_end]} value]} {
-            ::nowra::trim::Fail "$run pulse: $value"
+        if {[catch {{*}$measure $wave} value]} {
+            ::nowra::trim::Fail "$run $name: $value"
         }
         lappend result $value
     }
     return $result
 }
 
+# V(outp, outn) at the end of the pulse, transistors then model
+proc ::nowra::bench::pulse {source parameters} {
+    variable pulse_stop
+    set stimulus [pulse_stimulus [dict get $parameters RIN_OHM]]
+    set measure [list apply {{time wave} {::nowra::model::value_at $wave $time}} [pulse_end]]
+    return [both_runs pulse $stimulus $pulse_stop $source $parameters $measure]
+}
+
 # time from the flip to the zero crossing, transistors then model
 proc ::nowra::bench::recovery {source parameters} {
     variable recovery_stop
-    set stimulus [recovery_stimulus]
-    set result {}
-    foreach run {transistor model} {
-        if {$run eq "transistor"} {
-            set wave [transistor_transient recovery $stimulus $recovery_stop]
-        } else {
-            set wave [model_transient recovery $source $parameters $stimulus $recovery_stop]
-        }
-        if {[catch {::nowra::model::recovery_time $wave [flip]} time]} {
-            ::nowra::trim::Fail "$run recovery: $time"
-        }
-        lappend result $time
-    }
-    return $result
+    set measure [list apply {{flip wave} {::nowra::model::recovery_time $wave $flip}} [flip]]
+    return [both_runs recovery [recovery_stimulus] $recovery_stop $source $parameters $measure]
 }
 
 proc ::nowra::bench::model_main {} {
