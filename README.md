@@ -95,7 +95,7 @@ make test         # bank schematic check, unit tests, then signoff run on both c
 |---|---|
 | `make layout` | draws nowra_ota with Magic into build/layout/ and writes its LVS schematic and the bias subcircuit into build/lvs/ |
 | `make layout-plot` | the layout picture doc/plots/nowra_ota_layout.png (needs $PYTHON_EXE with the klayout module) |
-| `make crossings` | `signoff run` on crossings/nowra_crossings.toml, which adds the eight crossing corners to the five, outside CI; signoff's own table becomes doc/crossings.md under a generated header, and each miss is listed in signoff/pending (`CROSSINGS_JOBS=8` runs eight simulations at once; about an hour then) |
+| `make crossings` | `signoff run` on crossings/nowra_crossings.toml, which adds the eight crossing corners to the five, outside CI; signoff's own table becomes doc/crossings.md under a generated header, and each miss is listed in signoff/pending (`CROSSINGS_JOBS=8` runs eight simulations at once, and took 43 minutes that way at commit f755b87) |
 | `make plots` | the datasheet plots from the last `signoff run signoff/nowra.toml` (needs matplotlib) |
 | `build/ctrl/nowra_ctrl.spice` | nowra_ctrl's routed netlist from the stock flow (run into build/flow/, about a minute) written as SPICE of the kit's sky130_fd_sc_hd cells (part of `make netlists`) |
 

@@ -141,3 +141,10 @@ The output NMOS went from W/L 120 at L = 0.5 um to W/L 60 at L = 1 um to halve i
 ## CI over 30 minutes
 
 The first whole CI run after these repairs (`bash .ci/run` on a fresh clone of commit bdaa004, with a crossings run sharing the machine for most of it) took 40 min. Summed over its run folders, the model bench took 3,200 s (its DC sweep of the held op-amp made some 160 operating points a corner), trim 2,800 s, drift 2,200 s and the supply aggressor 1,700 s. The model's sweep went from 25 mV to 50 mV steps, which moved its figures by under 0.1 ns and 0.1% at ss_1v62_85c and tt, and the reported supply-aggressor row went to the two corners that gave the largest figures (its five-corner figures were all within 0.7 to 1.7 uV, at the simulator's error). The aggressor bench had already been cut from nine to seven clock edges, where its error has levelled (1.46, 1.43 and 1.40 uV at edges 7 to 9 at ff_1v98_m20c), which saved about 8%. The next run, on commit 3cb7705 with the machine otherwise idle, took 26 min 30 s.
+
+## Crossings after the mismatch and headroom repairs
+
+`make crossings CROSSINGS_JOBS=8` at commit f755b87, now signoff run on the crossings configuration, took 43 minutes and failed on three rows, each listed in signoff/pending with its reason. output_common_mode at ff, 1.98 V, 85 C with res and cap low, the earlier crossings miss (11.4 mV), is now met, because the class-AB mirror at L = 1 um keeps the needed injection inside the steering pair's range there, and its pending row is gone. bank_covers_low at ff, 1.62 V, 85 C with res and cap high is still 250.4 ns. Two misses are new with the repairs and were not mended in this round:
+
+- pm_cm_stage2 is 47.3 degrees at ff, 1.98 V, -20 C and 48.6 degrees at ss, 1.98 V, -20 C, both with res and cap high. The preamplifier's loads went from 56 to 70 kohm for the output common mode on mismatch samples, and at the high resistor corner and cold they give the loop its largest gain, so it crosses at 25 to 28 MHz near the pole at the preamplifier's outputs. A repair would put that pole higher (smaller steering pair gates, or a lower load with a second gain stage) and must keep the output common-mode row on mismatch.
+- headroom is 39.1 mV on the first-stage NMOS cascodes at ff, 1.62 V, 85 C with res and cap high. vbnc is a resistor drop above a diode, so the high resistor corner lifts the folding nodes while the fast, hot corner puts x1 (vref1) at its lowest. A vbnc that tracks x1 rather than a resistor would mend it.
