@@ -229,6 +229,11 @@ The plan of the integrator was read by reviewers who had no part in it, working 
      - serious
      - Not built yet, with the drawn network; the bank is still a schematic, where the probe works.
      - none yet
+   * - 44
+     - Documents allowed loads under 2 pF, gave no per-corner RIN_OHM or CU_F, and implied make crossings ran every crossing.
+     - minor
+     - 2 pF per side stated; both given per corner; the two unrun failing crossings named.
+     - reading
 
 The control logic and the model were read in the same way once built, working through reset_req and rst_n in every order, glitches shorter than a clock and across an edge, code_in changing near the release edge, power-up with no clock, X at time 0, the model's sign, time constant, step, clamp recovery and reset, with Icarus runs of each case and 20,000 random input changes on three seeds. Every release in the random runs came on the second edge after reset_req fell. Row 23 was found while the logic's benches were written, and rows 24 to 26 by that reading.
 

@@ -76,7 +76,7 @@ The drawn core has no DRC error in the kit's KLayout deck or Magic's rules and m
 
 offset_sigma is the integrator's input-referred offset: V(vgp, vgn) with reset open and the DC point held across each bank, the input at the pins that stops the ramp. Its sign was checked with a known 5 mV offset in a scratch copy of the bench.
 
-signoff/pending lists what is open: the three cells still to be drawn (nowra_bias, nowra_rc and the macro nowra_integrator), the swing stretch row, and the misses of the crossing corners. The crossings of the specification's ranges outside the five corners are judged by `make crossings`, and doc/crossings.md is signoff's own table of that run. The datasheet is doc/datasheet.md.
+signoff/pending lists what is open: the three cells still to be drawn (nowra_bias, nowra_rc and the macro nowra_integrator), the swing stretch row, and the misses of the crossing corners. `make crossings` judges eight crossings of the specification's ranges beside the five corners, and doc/crossings.md is signoff's own table of that run. They have fast transistors at each pairing of 1.62 V or 1.98 V with -20 C or 85 C, and slow transistors at each pairing except 1.98 V with 85 C, with the passives high or low. The crossings with typical transistors and ss at 1.98 V and 85 C are outside that run, and the second-stage common-mode loop fails its 55 degrees of phase margin at two of them, tt at 1.98 V and -20 C, and ss at 1.98 V and 85 C with the passives high. The datasheet is doc/datasheet.md.
 
 ## Use
 

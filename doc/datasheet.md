@@ -30,7 +30,7 @@ nowra-integrator is the first integrator of a continuous-time delta-sigma audio 
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | ibias | input | 10 uA into the pin, into a cascoded NMOS diode to vss; the pin sits at 0.71 V to 0.77 V over the five corners |
 | inp, inn | input | differential input through the 12 kohm input resistors, common mode vdd/2 |
-| outp, outn | output | differential output, common mode vdd/2, up to 2 pF per side |
+| outp, outn | output | differential output, common mode vdd/2, 2 pF load per side |
 | code3..code0 | input | bank code, 0 to 15, CMOS levels, from nowra_ctrl in normal use |
 | reset | input | high closes a 1 kohm path across each side's bank, from nowra_ctrl in normal use |
 
@@ -53,8 +53,10 @@ The ibias pin's level comes from operating points of the quiescent bench on the 
 | Temperature | -20 C to 85 C |
 | Bias current | 10 uA, from a source of 10 Mohm or more |
 | Input common mode | vdd/2 |
-| Load | up to 2 pF per output side |
+| Load | 2 pF per output side |
 | Clock of nowra_ctrl | 6.144 MHz |
+
+With a lighter load the second-stage common-mode loop keeps less than the specification's 55 degrees of phase margin, and it fails at tt with no load.
 
 ## Operation
 
@@ -151,7 +153,7 @@ The project adds these rows.
 | model_recovery | <= 20 ns | 16.9 ns | ss_1v62_m20c | model against extracted |
 | supply_aggressor (reported) | none | 1.62 uV | tt_1v80_27c | extracted, nowra_ctrl as kit cells |
 
-The output stage draws 150 uA per side within 3% at the five corners and within 10% on every mismatch sample, and the second-stage loop's injection stays at 4% to 17% of it. The swing stretch row is missed by 0.28 dB at ff_1v62_85c, because the output NMOS runs at W/L 60 and L = 1 um, chosen so that its current moves only about 1.3% per millivolt of x1 error. The input offset has a sigma of 1.0 mV over 30 samples at tt. Supply start-up takes at most 1.22 us from a supply step with every node at 0 V, and the macro has settled by the end of a 10 us supply ramp. The noise figure comes from .noise on the transistors, which is an estimate for the running modulator because ngspice has no periodic noise analysis. Outside the five corners, the crossings of the specification's ranges are judged by `make crossings`, whose table is doc/crossings.md; its misses are listed in signoff/pending.
+The output stage draws 150 uA per side within 3% at the five corners and within 10% on every mismatch sample, and the second-stage loop's injection stays at 4% to 17% of it. The swing stretch row is missed by 0.28 dB at ff_1v62_85c, because the output NMOS runs at W/L 60 and L = 1 um, chosen so that its current moves only about 1.3% per millivolt of x1 error. The input offset has a sigma of 1.0 mV over 30 samples at tt. Supply start-up takes at most 1.22 us from a supply step with every node at 0 V, and the macro has settled by the end of a 10 us supply ramp. The noise figure comes from .noise on the transistors, which is an estimate for the running modulator because ngspice has no periodic noise analysis. Outside the five corners, `make crossings` judges eight crossings of the specification's ranges, and its table is doc/crossings.md. They have fast transistors at each pairing of 1.62 V or 1.98 V with -20 C or 85 C, and slow transistors at each pairing except 1.98 V with 85 C. The crossings with typical transistors and ss at 1.98 V and 85 C are outside that run, and the second-stage common-mode loop fails its 55 degrees of phase margin at two of them, tt at 1.98 V and -20 C, and ss at 1.98 V and 85 C with the passives high. The misses of `make crossings` and of these two corners are listed in signoff/pending.
 
 ## Curves
 
@@ -177,17 +179,27 @@ by backward Euler at a fixed step (STEP_NS, 0.1 ns by default), and puts the out
 
 Its parameters come from block simulations of the transistors at each corner, never from the ramps it is compared with. The model bench (benches/model.tcl) takes A0 and GBW from the open-loop op-amp, Rin from nowra_rin, Cu and the bit weights from nowra_bank, SWING_V from the held op-amp driven past its rails, the compression levels from its DC transfer in 50 mV steps, Cin from its inputs swung with its output saturated, and RESET_GAIN from the integrator with reset closed. It then compares the model with the transistors three ways: the unity-gain frequency from the code-6 ramp (model_agrees), V(outp, outn) at the end of a 163 ns, 100 mV pulse from reset (model_pulse, read where the input starts to fall, because the transistors ring by a few millivolts during the 1 ns edge), and the time from an input's sign flip out of overload to the output's zero crossing (model_recovery).
 
-| Corner | A0 | GBW | SWING_V | Cin | reset gain | fu error | pulse error | recovery error |
-|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 94.77 dB | 40.81 MHz | 1.797 V | 716 fF | -0.120 | 0.003 % | 0.065 % | 16.2 ns |
-| ss_1v62_85c | 91.99 dB | 33.22 MHz | 1.616 V | 738 fF | -0.146 | 0.001 % | 0.023 % | 16.9 ns |
-| ss_1v62_m20c | 95.57 dB | 35.64 MHz | 1.617 V | 642 fF | -0.143 | 0.002 % | 0.016 % | 16.9 ns |
-| ff_1v98_m20c | 96.63 dB | 50.76 MHz | 1.977 V | 708 fF | -0.110 | 0.007 % | 0.070 % | 15.5 ns |
-| ff_1v62_85c | 90.32 dB | 43.51 MHz | 1.616 V | 942 fF | -0.136 | 0.004 % | 0.058 % | 11.3 ns |
+| Corner | A0 | GBW | RIN_OHM | CU_F | SWING_V | Cin | reset gain | fu error | pulse error | recovery error |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27c | 94.77 dB | 40.81 MHz | 12.00 kohm | 850.4 fF | 1.797 V | 716 fF | -0.120 | 0.003 % | 0.065 % | 16.2 ns |
+| ss_1v62_85c | 91.99 dB | 33.22 MHz | 14.00 kohm | 956.9 fF | 1.616 V | 738 fF | -0.146 | 0.001 % | 0.023 % | 16.9 ns |
+| ss_1v62_m20c | 95.57 dB | 35.64 MHz | 13.27 kohm | 956.9 fF | 1.617 V | 642 fF | -0.143 | 0.002 % | 0.016 % | 16.9 ns |
+| ff_1v98_m20c | 96.63 dB | 50.76 MHz | 10.10 kohm | 749.9 fF | 1.977 V | 708 fF | -0.110 | 0.007 % | 0.070 % | 15.5 ns |
+| ff_1v62_85c | 90.32 dB | 43.51 MHz | 10.65 kohm | 749.9 fF | 1.616 V | 942 fF | -0.136 | 0.004 % | 0.058 % | 11.3 ns |
 
-These figures come from the run `bash .ci/run` on a fresh clone of commit 3cb7705. The bit weights came out as 1, 2, 4 and 8 units within 0.01% at every corner. The model recovers from overload 11 to 17 ns early, because the op-amp's first stage stays saturated for a while after the input turns, which a one-pole model leaves out (see the failures log).
+These figures come from the run `bash .ci/run` on a fresh clone of commit 3cb7705, except RIN_OHM, CU_F and the LEVEL_ fractions below, which come from the model bench run alone at each corner (`signoff sim signoff/nowra.toml model --corner CORNER`) on a clone of the same commit. Those runs printed every other figure of the table unchanged. The bit weights came out as 1, 2, 4 and 8 units within 0.01% at every corner. The LEVEL_ fractions differ by corner, and each is the bench's printed output level (level_1db_v to level_60db_v) divided by swing_v.
 
-In a chip simulation, instantiate nowra_integrator with the parameters of the corner being simulated and drive reset and code from nowra_ctrl. The defaults are the typical corner's, except RESET_GAIN, which defaults to 0 so that the logic bench's check of a quiet output in reset holds; give it the corner's value where the reset level matters.
+| Corner | LEVEL_1DB | LEVEL_3DB | LEVEL_6DB | LEVEL_10DB | LEVEL_20DB | LEVEL_40DB | LEVEL_60DB |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27c | 0.6507 | 0.7888 | 0.8625 | 0.9138 | 0.9757 | 0.9938 | 0.9996 |
+| ss_1v62_85c | 0.5764 | 0.7336 | 0.8189 | 0.8812 | 0.9635 | 0.9931 | 0.9998 |
+| ss_1v62_m20c | 0.6565 | 0.8012 | 0.8722 | 0.9223 | 0.9856 | 0.9942 | 0.9994 |
+| ff_1v98_m20c | 0.7046 | 0.8268 | 0.8905 | 0.9352 | 0.9865 | 0.9936 | 0.9999 |
+| ff_1v62_85c | 0.5545 | 0.7153 | 0.8072 | 0.8731 | 0.9622 | 0.9931 | 0.9999 |
+
+The model recovers from overload 11 to 17 ns early, because the op-amp's first stage stays saturated for a while after the input turns, which a one-pole model leaves out (see the failures log).
+
+In a chip simulation, instantiate nowra_integrator with the parameters of the corner being simulated and drive reset and code from nowra_ctrl. The defaults are the typical corner's. At any other corner RIN_OHM and CU_F must be set for the corner, with the LEVEL_ fractions and the rest, because the time constant follows them. With the defaults the model stays near 250 ns at code 6 at every corner, where the transistors give 185.8 ns at ff_1v98_m20c and 327.5 ns at ss_1v62_85c (the trim table). RESET_GAIN defaults to 0 so that the logic bench's check of a quiet output in reset holds; give it the corner's value where the reset level matters.
 
 ## Supply aggressor
 
